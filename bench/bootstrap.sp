@@ -1,0 +1,89 @@
+Bootstrapped switch on resistance and device stress
+
+* Supply
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+
+* Sample driver
+* Model the clock buffer's last stage as a kit inverter behind a 100 ps source edge.
+vclock clock_bar 0 pwl 0 {vdd} 40n {vdd} 40.1n 0 340n 0 340.1n {vdd}
+xdriver_p sample clock_bar vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xdriver_n sample clock_bar 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Input ramp
+* Start below 0 V and reach 1.1 V so that the pin itself spans 0 to 1.0 V under the 1 mA load.
+* Return to 1.0 V before the switch opens.
+vsource source 0 pwl 0 -0.1 50n -0.1 290n 1.1 300n 1.0 360n 1.0
+rsource source vin 50
+
+* Switch under test
+xdut vin switch_out sample vdd 0 bootstrap_switch
+vsense switch_out vout 0
+
+* Array load
+* Sink 1 mA while the switch is on, so that the drop across it is well above the solver tolerance.
+xarray1 vout 0 cap_cmim w=19.3u l=19.3u
+xarray2 vout 0 cap_cmim w=19.3u l=19.3u
+xarray3 vout 0 cap_cmim w=19.3u l=19.3u
+xarray4 vout 0 cap_cmim w=19.3u l=19.3u
+xw1 vout 0 cparasitic c=40f
+isink vout 0 pwl 0 0 45n 0 46n 1m 330n 1m 331n 0
+
+* Enable the kit's safe-operating messages
+.param SWSOA=1
+
+.control
+save v(vin) v(vout) v(sample) v(vdd) i(vsense)
+save v(xdut.gate) v(xdut.top) v(xdut.bottom) v(xdut.pgate) v(xdut.discharge) v(xdut.samplen) v(xdut.sample_late) v(xdut.pgate_mid)
+save v(xdut.hold) v(xdut.hold_mid) v(xdut.late1) v(xdut.sample_later)
+tran 20p 360n
+
+* Measure Ron over the input range
+let window = (time gt 55n) and (time lt 325n) and (v(vin) ge 0) and (v(vin) le 1.0)
+* Divide by 1 A outside the window, where the switch current can be exactly zero.
+let ron = window * (v(vin) - v(vout)) / (i(vsense) + 1 - window)
+let ron_max = vecmax(ron)
+let ron_min = vecmin(ron + 1e6 * (1 - window))
+let ron_variation = ron_max - ron_min
+let points = mean(window) * length(window)
+if points < 100
+  echo error: Ron window holds too few points
+  quit 1
+end
+echo ron_ohm = $&ron_max
+echo ron_variation_ohm = $&ron_variation
+
+* Count device voltage limits
+* Count each terminal pair of each device that exceeds the kit's 1.6 V lv limits at any time.
+* VGB of the two boosted NMOS devices is skipped while their channel is inverted (both VGS and VGD above 0.3 V).
+define over(x) vecmax(abs(x)) gt 1.6
+define stress(d, g, s, b) over(g - s) + over(g - d) + over(d - s) + over(g - b) + over(s - b) + over(d - b)
+define offstate(d, g, s) ((g - s) lt 0.3) or ((g - d) lt 0.3)
+define boosted(d, g, s, b) over(g - s) + over(g - d) + over(d - s) + over((g - b) * offstate(d, g, s)) + over(s - b) + over(d - b)
+let zero = 0 * time
+let count = boosted(v(vout), v(xdut.gate), v(vin), zero)
+let count = count + boosted(v(xdut.bottom), v(xdut.gate), v(vin), zero)
+let count = count + stress(v(xdut.top), v(xdut.gate), v(vdd), v(xdut.top))
+let count = count + stress(v(xdut.bottom), v(xdut.hold), zero, zero)
+let count = count + stress(v(xdut.gate), v(xdut.pgate), v(xdut.top), v(xdut.top))
+let count = count + stress(v(xdut.pgate), v(sample), v(vdd), v(vdd))
+let count = count + stress(v(xdut.pgate), v(sample), v(xdut.pgate_mid), zero)
+let count = count + stress(v(xdut.pgate_mid), v(xdut.sample_late), v(xdut.bottom), zero)
+let count = count + stress(v(xdut.gate), v(vdd), v(xdut.discharge), zero)
+let count = count + stress(v(xdut.discharge), v(xdut.samplen), zero, zero)
+let count = count + stress(v(xdut.samplen), v(sample), v(vdd), v(vdd))
+let count = count + stress(v(xdut.samplen), v(sample), zero, zero)
+let count = count + stress(v(xdut.sample_late), v(xdut.samplen), v(vdd), v(vdd))
+let count = count + stress(v(xdut.sample_late), v(xdut.samplen), zero, zero)
+let count = count + stress(v(xdut.hold), v(sample), v(vdd), v(vdd))
+let count = count + stress(v(xdut.hold), v(xdut.sample_later), v(vdd), v(vdd))
+let count = count + stress(v(xdut.hold), v(sample), v(xdut.hold_mid), zero)
+let count = count + stress(v(xdut.hold_mid), v(xdut.sample_later), zero, zero)
+let count = count + stress(v(xdut.late1), v(xdut.sample_late), v(vdd), v(vdd))
+let count = count + stress(v(xdut.late1), v(xdut.sample_late), zero, zero)
+let count = count + stress(v(xdut.sample_later), v(xdut.late1), v(vdd), v(vdd))
+let count = count + stress(v(xdut.sample_later), v(xdut.late1), zero, zero)
+echo soa_warnings = $&count
+.endc
+
+.end

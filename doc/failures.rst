@@ -1,0 +1,110 @@
+Design failures
+===============
+
+Each failure met while the blocks were brought up, with its cause and fix. Runs named
+here are schematic runs of ``signoff sim`` or of a scratch deck, as stated.
+
+DAC drivers
+-----------
+
+Common-mode blip of 30 to 40 mV at the weight-256 step
+   A scratch deck with both arrays and both driver blocks stepped ``dac_down[8]`` and
+   followed the top-plate common mode. The P side's fall came 40 to 65 ps after the N
+   side's rise. Part of the skew was the extra inverter in the non-inverting path, part
+   was the pre-driver, whose vdd-level input crosses the vref/2 threshold early when it
+   rises and late when it falls. Both paths now leave a phase splitter (an inverter and
+   an always-on transmission gate with a weak cross-coupled pair) through one stage,
+   the pre-driver PMOS is 3.6 times its NMOS, and the final PMOS is 2.2 times its NMOS.
+   The same deck then gave +13/-6 mV at tt, -12 mV at ss_1v08_m20 and +21 mV at
+   ff_1v32_85. The ratio of PMOS to NMOS strength moves across corners, so the fast hot
+   corner still sits at the limit.
+
+Testbenches
+-----------
+
+No operating point for the whole converter
+   With the switches open, each top plate is held only by 1024 capacitors and a few
+   junctions, and the boost capacitors float. Gmin and source stepping both failed, and
+   the kit's SOA check printed the Newton iterates. The converter and track testbenches
+   now ramp vdd and vref from zero in 2 ns and start from ``uic``, which is a power-up.
+
+filesource parameters without defaults
+   ngspice's filesource model stops with "has no default" unless every parameter is
+   given, so the staircase model sets all of them.
+
+Measures on expressions
+   A ``.meas`` on ``v(a)-v(b)`` is read as a parameter expression and fails. Wrap such
+   expressions in ``par('...')``.
+
+Comparator
+----------
+
+Latch state moved the offset
+   The first cut drove the NOR latch straight from the StrongARM decision nodes. Early in
+   evaluation both nodes rise to about half the supply, and a NOR input loads its node
+   differently with its output high or low. The offset search gave -1.06 mV with the
+   latch preset low and +1.06 mV with it preset high at ff_1v32_85 (nominal models).
+   Two small inverters now sit between each decision node and the latch, and the same
+   search gives plus or minus 0.012 mV, the search resolution. The decision time at
+   ss_1v08_m20 fell from 1.49 to 1.42 ns.
+
+Wider devices made the comparator slower
+   A wider tail with wider NOR PMOS slowed the worst decision from 1.71 to 1.77 ns, and
+   wider or shorter latch NMOS also slowed it. At 1.08 V and -20 C the latch NMOS conducts
+   only late and until then adds capacitance. The cut uses 1 um by 0.2 um latch NMOS,
+   0.3 um reset switches and 1 um NOR pull-downs, with which the 10 um tail paid off.
+
+Bootstrapped switch
+-------------------
+
+Ron variation of 13.6 ohm at ss_1v08_m20
+   Body effect on a 30 um switch. The switch is now 40 um and the boost capacitor
+   22 by 22 um, so VGS stays near 0.99 V at 1.08 V. The variation is 9.7 ohm.
+
+Discharge cascode saw 1.9 V VDS as the switch closed
+   The gate rose while the discharge device was still on. The boost now starts from a
+   copy of ``sample`` delayed by one inverter.
+
+Bottom plate pulled to -0.5 V at turn-on
+   The bottom plate floated while the gate took charge from the boost capacitor, and
+   three small devices saw 1.65 V of VGS at tt and ff_1v32_85. The bottom plate is now
+   held by a NAND of ``sample`` and a copy delayed by two long-channel inverters, and the
+   connect gate reaches the bottom plate through two series devices.
+
+Ron measurement divided by zero
+   The switch current is exactly zero outside the measurement window. The bench divides
+   by 1 A there.
+
+Track-mode SFDR near the limit
+   A scratch track deck of two switches on 2.25 pF gave 65.7 to 68.3 dB over the three
+   corners, against 65 dB. The third harmonic dominates and comes from the opening edge
+   (113 dB while still tracking), most likely body-effect charge injection. Discharge
+   widths from 1 to 8 um gave 64.3 to 67.0 dB at tt. An isolated NMOS with a switched
+   bulk is the next step and has not been tried.
+
+SAR logic
+---------
+
+vlnggen took Verilator's options as its own
+   ``ngspice vlnggen --top-module ...`` stopped with "unrecognized option" and still
+   exited with 0. The recipe calls ``ngspice -- vlnggen`` and tests that the library
+   exists.
+
+Library named ``.so``
+   vlnggen names its output after the first ``.v`` argument, so with ``.sv`` sources the
+   name stays empty. The recipe renames it.
+
+Stale library after a failed build
+   The recipe now removes the library before it builds.
+
+Bridge lag of one time step
+   An adc_bridge sees a crossing at the first time point past it, so the logic's output
+   delay spreads from 1.051 to 1.071 ns with a 20 ps step. The spread only makes the
+   logic slower.
+
+``$isunknown`` on a concatenation in Icarus 13
+   It returns 1 for known operands. Test ``(^{...}) === 1'bx`` or a single vector.
+
+Reset check that never reset
+   A first Icarus check released ``rst_n`` before any falling clock edge, so no edge
+   reset the flops. A reset test must hold reset across at least one falling edge.

@@ -1,0 +1,121 @@
+* DAC bottom-plate drivers
+* Junction areas follow the kit's single-finger layout: 0.34 um of diffusion beyond the gate.
+
+* Phase splitter
+* Both outputs leave through one stage, an inverter and an always-on transmission gate,
+* and the weak cross-coupled pair pulls their crossings together. The two moves of a
+* weight (an NMOS fall on one side, a PMOS rise on the other) then start within a few ps.
+.subckt phase_splitter in true complement vdd vss
+* inverting branch, sized to drive the largest pre-driver
+xinvn complement in vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xinvp complement in vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* always-on transmission gate, same resistance as the inverter
+xpassn in vdd true vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpassp in vss true vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* weak cross-coupled pair, a quarter of the branch strength
+xkeep1n true complement vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkeep1p true complement vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkeep2n complement true vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkeep2p complement true vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends phase_splitter
+
+* Bottom-plate driver
+* Both stages run from vref, so the final NMOS and PMOS each see vref of gate drive and
+* their ratio holds across supply corners. A vdd-level input turns the pre-driver PMOS
+* fully off, so no level shifter is needed.
+.subckt bottom_driver in out vref vss wn=0.3u wp=0.65u pwn=0.3u pwp=1u
+* pre-driver, PMOS strong because a vdd-level input crosses vref/2 early when rising
+xpren pre in vss vss sg13_lv_nmos w=pwn l=0.13u as='pwn*0.34u' ad='pwn*0.34u' ps='2*(pwn+0.34u)' pd='2*(pwn+0.34u)'
+xprep pre in vref vref sg13_lv_pmos w=pwp l=0.13u as='pwp*0.34u' ad='pwp*0.34u' ps='2*(pwp+0.34u)' pd='2*(pwp+0.34u)'
+* final stage, PMOS about 2.2 times the NMOS so that a weight's P-side fall and
+* N-side rise cross together at the typical corner (the common-mode blip)
+xoutn out pre vss vss sg13_lv_nmos w=wn l=0.13u as='wn*0.34u' ad='wn*0.34u' ps='2*(wn+0.34u)' pd='2*(wn+0.34u)'
+xoutp out pre vref vref sg13_lv_pmos w=wp l=0.13u as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)'
+.ends bottom_driver
+
+* Three-state bottom-plate driver
+* The output follows in while enable is high and floats while it is low, so the range
+* halves can track the input through their transmission gate.
+.subckt bottom_driver_tristate in out enable enable_b vref vss wn=1u wp=2.5u
+* NAND pre-driver for the PMOS gate
+xnandn1 pgate in mid vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnandn2 mid enable vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnandp1 pgate in vref vref sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xnandp2 pgate enable vref vref sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+* NOR pre-driver for the NMOS gate
+xnorn1 ngate in vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnorn2 ngate enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnorp1 ngate in stack vref sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnorp2 stack enable_b vref vref sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* final stage, inverting the NAND and NOR outputs back to in
+xoutn out ngate vss vss sg13_lv_nmos w=wn l=0.13u as='wn*0.34u' ad='wn*0.34u' ps='2*(wn+0.34u)' pd='2*(wn+0.34u)'
+xoutp out pgate vref vref sg13_lv_pmos w=wp l=0.13u as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)'
+.ends bottom_driver_tristate
+
+* Range transmission gate
+* It ties one range half to its input while range is high. 200 ohm against 70 fF
+* settles far inside the tracking time.
+.subckt range_gate vin out range range_b vdd vss
+xgaten vin range out vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgatep vin range_b out vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+.ends range_gate
+
+* Drivers of one side
+* r<k> high takes the vref half of weight 2^k to ground; g<k> high takes the ground half
+* to vref. The P side gets dac_down on r and dac_up on g, the N side the other way round.
+.subckt dac_drivers r8 r7 r6 r5 r4 r3 r2 r1 r0 g8 g7 g6 g5 g4 g3 g2 g1 g0
++ b256r b256g b128r b128g b64r b64g b32r b32g b16r b16g b8r b8g b4r b4g b2r b2g b1r b1g
++ vin range vref vdd vss
+
+* Split every control
+xsr8 r8 r8t r8c vdd vss phase_splitter
+xsr7 r7 r7t r7c vdd vss phase_splitter
+xsr6 r6 r6t r6c vdd vss phase_splitter
+xsr5 r5 r5t r5c vdd vss phase_splitter
+xsr4 r4 r4t r4c vdd vss phase_splitter
+xsr3 r3 r3t r3c vdd vss phase_splitter
+xsr2 r2 r2t r2c vdd vss phase_splitter
+xsr1 r1 r1t r1c vdd vss phase_splitter
+xsr0 r0 r0t r0c vdd vss phase_splitter
+xsg8 g8 g8t g8c vdd vss phase_splitter
+xsg7 g7 g7t g7c vdd vss phase_splitter
+xsg6 g6 g6t g6c vdd vss phase_splitter
+xsg5 g5 g5t g5c vdd vss phase_splitter
+xsg4 g4 g4t g4c vdd vss phase_splitter
+xsg3 g3 g3t g3c vdd vss phase_splitter
+xsg2 g2 g2t g2c vdd vss phase_splitter
+xsg1 g1 g1t g1c vdd vss phase_splitter
+xsg0 g0 g0t g0c vdd vss phase_splitter
+
+* Drive the vref halves from the complement
+* Widths scale with the half's load down to weight 16, below which the minimum serves.
+* Weight 256 settles a 0.42 pF effective load with about 0.15 ns at the typical corner.
+xdr8 r8c b256r vref vss bottom_driver wn=6u wp=13u pwn=1.1u pwp=4u
+xdr7 r7c b128r vref vss bottom_driver wn=3u wp=6.5u pwn=0.55u pwp=2u
+xdr6 r6c b64r vref vss bottom_driver wn=1.5u wp=3.25u pwn=0.3u pwp=1u
+xdr5 r5c b32r range_b range vref vss bottom_driver_tristate wn=1u wp=2.5u
+xdr4 r4c b16r vref vss bottom_driver wn=0.5u wp=1.1u pwn=0.3u pwp=1u
+xdr3 r3c b8r vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u
+xdr2 r2c b4r vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u
+xdr1 r1c b2r vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u
+xdr0 r0c b1r vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u
+
+* Drive the ground halves from the true output
+xdg8 g8t b256g vref vss bottom_driver wn=6u wp=13u pwn=1.1u pwp=4u
+xdg7 g7t b128g vref vss bottom_driver wn=3u wp=6.5u pwn=0.55u pwp=2u
+xdg6 g6t b64g vref vss bottom_driver wn=1.5u wp=3.25u pwn=0.3u pwp=1u
+xdg5 g5t b32g range_b range vref vss bottom_driver_tristate wn=1u wp=2.5u
+xdg4 g4t b16g vref vss bottom_driver wn=0.5u wp=1.1u pwn=0.3u pwp=1u
+xdg3 g3t b8g vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u
+xdg2 g2t b4g vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u
+xdg1 g1t b2g vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u
+xdg0 g0t b1g vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u
+
+* Invert range for the gates
+xrangen range_b range vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xrangep range_b range vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* Track the input on the range halves
+xgr vin b32r range range_b vdd vss range_gate
+xgg vin b32g range range_b vdd vss range_gate
+.ends dac_drivers
