@@ -26,6 +26,7 @@ test: all test-scripts signoff
 
 test-scripts:
 	tclsh tests/measure_test.tcl
+	tclsh tests/post_test.tcl
 
 signoff: all
 	signoff run $(CONFIG)

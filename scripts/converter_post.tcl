@@ -5,14 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
 
 # Locate the record
-if {$argc >= 1} {
-    set data [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set data [file join $env(SIGNOFF_DIR) converter.data]
-} else {
-    puts stderr "converter_post: give the record path or set SIGNOFF_DIR"
-    exit 2
-}
+set data [measure::record_path converter.data $argv]
 set steps 16
 if {$argc >= 2} {
     set steps [lindex $argv 1]

@@ -289,3 +289,16 @@ proc measure::soa_warnings {log} {
     close $handle
     return [dict size $pairs]
 }
+
+# Locate a testbench record
+# The first argument names the record, else it lies in signoff's run folder.
+proc measure::record_path {name arguments} {
+    global env
+    if {[llength $arguments] >= 1} {
+        return [lindex $arguments 0]
+    }
+    if {[info exists env(SIGNOFF_DIR)]} {
+        return [file join $env(SIGNOFF_DIR) $name]
+    }
+    error "measure: give the record path or set SIGNOFF_DIR"
+}

@@ -5,14 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
 
 # Locate the record
-if {$argc >= 1} {
-    set data [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set data [file join $env(SIGNOFF_DIR) tone.data]
-} else {
-    puts stderr "tone_post: give the record path or set SIGNOFF_DIR"
-    exit 2
-}
+set data [measure::record_path tone.data $argv]
 set count 64
 set bin 27
 

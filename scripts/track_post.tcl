@@ -5,14 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
 
 # Locate the record
-if {$argc >= 1} {
-    set data [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set data [file join $env(SIGNOFF_DIR) track.data]
-} else {
-    puts stderr "track_post: give the record path or set SIGNOFF_DIR"
-    exit 2
-}
+set data [measure::record_path track.data $argv]
 set count 256
 set bin 111
 

@@ -1,0 +1,124 @@
+RANSCA datasheet
+================
+
+Design
+------
+
+RANSCA is a 10-bit, 10 MS/s differential SAR ADC on IHP SG13G2 for the baseband of a
+low-IF receiver. It samples the input directly on the top plates of two 1024-unit
+cap_cmim arrays through bootstrapped sg13_lv switches, decides each bit with a
+PMOS-input StrongARM comparator and a NOR SR latch, and switches the array from a
+synchronous SAR register.
+
+Each binary weight of an array is two equal halves. One half rests on the reference and
+one on ground, so the array rests at an equivalent VREF/2. A decision moves one half of
+the weight on each side, in opposite directions, so the top plates step by equal and
+opposite amounts and the common mode stays where it was sampled. No Vcm buffer is
+needed. The two weight-32 halves of each side track that side's input while the top
+plate samples and return to rest after the switch opens. This attenuates the input by
+(960 + cp)/(1024 + cp), where cp is the top-plate parasitic in units, and stretches the
+range to about 2.09 Vpp, so the specified 2.0 Vpp full scale fits.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``vinp``, ``vinn``
+     - analog in
+     - 0 to 1.0 V each, 0.5 V common mode, 2.0 Vpp differential full scale
+   * - ``vref``
+     - supply in
+     - 1.0 V reference for the arrays and their drivers
+   * - ``clk``
+     - in
+     - 130 MHz, 50% duty, 13 cycles a conversion
+   * - ``rst_n``
+     - in
+     - active low, asserted asynchronously, released through a two-flop synchroniser
+   * - ``code[9:0]``
+     - out
+     - offset binary, 512 just above a zero differential input
+   * - ``valid``
+     - out
+     - high for one cycle when ``code`` is new
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.08 to 1.32 V, ground
+
+Operation
+---------
+
+Every register changes on the falling edge of ``clk``, and the comparator decides while
+``clk`` is high. The top-plate switches are on in states 0 to 2. The DAC keeps the last
+conversion's levels in state 0 and returns to rest at the start of state 1, so that the
+top plates are near 0.5 V when the switches close. The switches open at the falling edge
+that starts state 3, and ``range``, a copy of ``sample`` delayed by about 0.3 ns, then
+returns the weight-32 halves to rest. Decision i (1 to 10) is made in state i + 2 and
+moves weight 2^(9-i) at the following falling edge. The code and ``valid`` appear at the
+falling edge that starts the next state 0.
+
+The comparator clock is ``clk`` gated off by ``sample``. The logic's outputs are
+delayed by 1.0 ns after its clock edge in simulation, which is the slow-corner budget
+for clock buffer, clock tree, register and output. The bottom-plate drivers then have
+0.3 ns, and the array has 2.5 ns to settle to a quarter LSB.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - ``bootstrap_switch``
+     - 40 um sg13_lv NMOS with a boosted gate, a 730 fF boost capacitor and a charge
+       PMOS whose bulk is on the boosted node
+   * - ``comparator``
+     - PMOS-input StrongARM (8 um by 0.3 um pair), isolating inverters, NOR SR latch,
+       output buffers
+   * - ``cdac``
+     - 1024 unit cap_cmim of 1.16 by 1.16 um (about 2.2 fF), each its own instance,
+       written by ``netlist/cdac.tcl``
+   * - ``dac_drivers``
+     - per half a phase splitter, a pre-driver and a final stage from vref, three-state
+       drivers and transmission gates for the weight-32 halves
+   * - ``clock_buffer``
+     - clock input buffer, comparator clock gate, ``sample`` driver and ``range`` delay
+   * - ``sar_logic``
+     - synchronous SAR register in SystemVerilog, co-simulated through d_cosim
+
+Results
+-------
+
+RESULTS_SECTION
+
+Area
+----
+
+Nothing is drawn yet. The capacitors that set the area are the two arrays (2048 units,
+2756 um² of MIM before spacing), the two boost capacitors (968 um²) and the vdd and
+vref decoupling (2 x 13225 um²), about 0.04 mm² with spacing. This is an estimate from
+the netlists, not a layout figure.
+
+Noise
+-----
+
+Comparator noise is an estimate. ngspice has no periodic noise analysis and its devices
+are silent in transient, so the figure will come from a ``.noise`` run integrated over
+the StrongARM's integration window. That run has not been made yet. A hand estimate from
+the input pair's operating point at ss_1v08_m20 gives about 0.35 to 0.4 mV rms.
+
+Device stress
+-------------
+
+The transistor testbenches turn on the kit's SWSOA checks and print ``soa_warnings``,
+the number of distinct device and limit pairs that the kit reported. The main switch's
+gate-to-bulk voltage reaches vdd + vin (up to 2.3 V) while its channel is inverted,
+when the oxide sees only VGS and VGD of about 1.0 to 1.2 V. The gate-discharge cascode
+sees vdd + vin on its drain junction while the switch tracks. An isolated NMOS
+(``isolbox``) would remove both and has not been tried.
