@@ -19,6 +19,18 @@ Common-mode blip of 30 to 40 mV at the weight-256 step
    ff_1v32_85. The ratio of PMOS to NMOS strength moves across corners, so the fast hot
    corner still sits at the limit.
 
+``dac_cm`` missed at ff_1v32_85, first attempt
+   The whole converter (``signoff sim signoff/ransca.toml converter``, schematic) gave
+   13.3 mV at tt, 13.8 mV at ss_1v08_m20 and 20.19 mV at ff_1v32_85 against 20 mV. The
+   worst point is the weight-256 step, 8 ns after the switch opens: the N side's PMOS
+   rise leads at the fast corner (+20 mV) and lags at the slow one (-13.8 mV). The
+   comparator's kickback adds a separate plateau of about +10 mV while it evaluates.
+   The second attempt trims the final PMOS of weights 256 and 128 from 13 to 12.5 um and
+   from 6.5 to 6.25 um, which moved the driver-only deck to +9.5/-8.6 mV at tt,
+   -15.8 mV at ss_1v08_m20 and +17.5 mV at ff_1v32_85, centring the blip between the
+   corners. A structural fix, such as a series resistor that makes both edges slower
+   than their skew, has not been tried.
+
 Testbenches
 -----------
 

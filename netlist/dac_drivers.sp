@@ -27,8 +27,8 @@ xkeep2p complement true vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p 
 * pre-driver, PMOS strong because a vdd-level input crosses vref/2 early when rising
 xpren pre in vss vss sg13_lv_nmos w=pwn l=0.13u as='pwn*0.34u' ad='pwn*0.34u' ps='2*(pwn+0.34u)' pd='2*(pwn+0.34u)'
 xprep pre in vref vref sg13_lv_pmos w=pwp l=0.13u as='pwp*0.34u' ad='pwp*0.34u' ps='2*(pwp+0.34u)' pd='2*(pwp+0.34u)'
-* final stage, PMOS about 2.2 times the NMOS so that a weight's P-side fall and
-* N-side rise cross together at the typical corner (the common-mode blip)
+* final stage, PMOS about 2.1 times the NMOS so that a weight's P-side fall and
+* N-side rise cross together, centred between the slow and fast corners
 xoutn out pre vss vss sg13_lv_nmos w=wn l=0.13u as='wn*0.34u' ad='wn*0.34u' ps='2*(wn+0.34u)' pd='2*(wn+0.34u)'
 xoutp out pre vref vref sg13_lv_pmos w=wp l=0.13u as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)'
 .ends bottom_driver
@@ -90,8 +90,8 @@ xsg0 g0 g0t g0c vdd vss phase_splitter
 * Drive the vref halves from the complement
 * Widths scale with the half's load down to weight 16, below which the minimum serves.
 * Weight 256 settles a 0.42 pF effective load with about 0.15 ns at the typical corner.
-xdr8 r8c b256r vref vss bottom_driver wn=6u wp=13u pwn=1.1u pwp=4u
-xdr7 r7c b128r vref vss bottom_driver wn=3u wp=6.5u pwn=0.55u pwp=2u
+xdr8 r8c b256r vref vss bottom_driver wn=6u wp=12.5u pwn=1.05u pwp=4u
+xdr7 r7c b128r vref vss bottom_driver wn=3u wp=6.25u pwn=0.53u pwp=2u
 xdr6 r6c b64r vref vss bottom_driver wn=1.5u wp=3.25u pwn=0.3u pwp=1u
 xdr5 r5c b32r range_b range vref vss bottom_driver_tristate wn=1u wp=2.5u
 xdr4 r4c b16r vref vss bottom_driver wn=0.5u wp=1.1u pwn=0.3u pwp=1u
@@ -101,8 +101,8 @@ xdr1 r1c b2r vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u
 xdr0 r0c b1r vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u
 
 * Drive the ground halves from the true output
-xdg8 g8t b256g vref vss bottom_driver wn=6u wp=13u pwn=1.1u pwp=4u
-xdg7 g7t b128g vref vss bottom_driver wn=3u wp=6.5u pwn=0.55u pwp=2u
+xdg8 g8t b256g vref vss bottom_driver wn=6u wp=12.5u pwn=1.05u pwp=4u
+xdg7 g7t b128g vref vss bottom_driver wn=3u wp=6.25u pwn=0.53u pwp=2u
 xdg6 g6t b64g vref vss bottom_driver wn=1.5u wp=3.25u pwn=0.3u pwp=1u
 xdg5 g5t b32g range_b range vref vss bottom_driver_tristate wn=1u wp=2.5u
 xdg4 g4t b16g vref vss bottom_driver wn=0.5u wp=1.1u pwn=0.3u pwp=1u
