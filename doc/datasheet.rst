@@ -95,7 +95,69 @@ Blocks
 Results
 -------
 
-RESULTS_SECTION
+The figures below are schematic: the blocks' SPICE netlists with estimated wire loads,
+the kit's models and the SAR logic co-simulated through d_cosim. Rows come from the CI
+run of ``make test`` at commit e10bebb, which runs ``signoff run signoff/ransca.toml``.
+Nothing is drawn or extracted, and the model does not exist yet, so the ``sndr``,
+``model_agreement``, logic and flow rows are not measured. They stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_1v08_m20
+     - ff_1v32_85
+   * - Code error on 16 DC steps (``conversion``)
+     - at most 1 LSB
+     - 0.976
+     - 0.479
+     - 0.732
+   * - Top-plate common-mode move (``dac_cm``)
+     - at most 20 mV
+     - 13.0
+     - 17.1
+     - 16.8
+   * - Power, transistor blocks and reference (``power``)
+     - at most 250 uW
+     - 66.4
+     - 58.9 (not a row)
+     - 77.6 (not a row)
+   * - Track-mode SFDR (``track_sfdr``)
+     - at least 65 dB
+     - 71.6
+     - 68.4
+     - 74.7
+   * - Comparator decision, worst of 30 samples
+     - at most 3.0 ns
+     -
+     - 1.468
+     -
+   * - Comparator offset sigma, 30 samples
+     - at most 5 mV (stretch 3 mV)
+     -
+     - 2.14
+     -
+
+The comparator rows are specified on the extracted layout. They are met here on the
+schematic only.
+
+At tt the two outermost DC steps (plus and minus 0.938 V) convert about 0.48 LSB off,
+which shows as 0.976 LSB in a metric that allows 1. The same steps gave 0.025 LSB before
+the final PMOS of weights 256 and 128 was trimmed for the common-mode row. The cause has
+not been found yet. At ss_1v08_m20 the error grows evenly with the input, which points to
+a gain error between the first DAC step and the remaining ones.
+
+The power row leaves out the logic, which runs as d_cosim and draws no supply current in
+simulation. The flow's power report for the logic at 130 MHz does not exist yet. The
+design review estimated 170 to 240 uW for it, which would bring the total above 0.25 mW.
+
+A 64-point coherent tone at bin 27 (4.219 MHz, 2.0 Vpp) on the whole converter at tt
+gave codes from 26 to 997 with none at 0 or 1023, 63.7 dB SNDR and 69.7 dB SFDR
+(``make sim CORNER=tt``, record in ``runs/sim_tt.txt``). That record was made before the
+PMOS trim above. One converter deck of 16 conversions took 1348 s of CPU time there.
 
 Area
 ----
@@ -117,7 +179,12 @@ Device stress
 -------------
 
 The transistor testbenches turn on the kit's SWSOA checks and print ``soa_warnings``,
-the number of distinct device and limit pairs that the kit reported. The main switch's
+the number of distinct device and limit pairs that the kit reported anywhere in the run.
+In steady operation the pairs are the VGB of each switch's main and bottom-input
+devices and the VDB and VDS of each gate-discharge cascode, 8 pairs for the two
+switches. The count also takes in the power-up from ``uic``, where the comparator's
+latch and buffers briefly exceed the limits in some runs (20 pairs in the track
+testbench at ss_1v08_m20, CI run at commit e10bebb). The main switch's
 gate-to-bulk voltage reaches vdd + vin (up to 2.3 V) while its channel is inverted,
 when the oxide sees only VGS and VGD of about 1.0 to 1.2 V. The gate-discharge cascode
 sees vdd + vin on its drain junction while the switch tracks. An isolated NMOS

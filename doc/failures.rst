@@ -29,7 +29,17 @@ Common-mode blip of 30 to 40 mV at the weight-256 step
    from 6.5 to 6.25 um, which moved the driver-only deck to +9.5/-8.6 mV at tt,
    -15.8 mV at ss_1v08_m20 and +17.5 mV at ff_1v32_85, centring the blip between the
    corners. A structural fix, such as a series resistor that makes both edges slower
-   than their skew, has not been tried.
+   than their skew, has not been tried. The CI run at commit e10bebb then gave 13.0,
+   17.1 and 16.8 mV at tt, ss_1v08_m20 and ff_1v32_85.
+
+Outermost DC steps about 0.48 LSB off at tt
+   In the same CI run the steps at plus and minus 0.938 V converted one code toward mid
+   scale (56 and 967 for positions 55.5 and 968.5), 0.976 LSB in the code-error metric
+   against a limit of 1. Before the driver trim they gave 0.025 LSB, and the steps
+   between gave 0.025 LSB or less in both runs. At ss_1v08_m20 the error grows evenly
+   with the input up to 0.48 LSB, which points to a gain error between the first DAC
+   step, from which the own LSB is taken, and the remaining steps. The row is met, the
+   cause has not been found, and nothing has been changed for it yet.
 
 Testbenches
 -----------

@@ -4,21 +4,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
 
-set passed 0
-set failed 0
+source [file join $root tests check.tcl]
 set pi [expr {acos(-1)}]
-
-# Report one case
-proc check {name condition {detail ""}} {
-    global passed failed
-    if {$condition} {
-        incr passed
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name $detail"
-    }
-}
 
 # Expect an error
 proc check_error {name script} {

@@ -6,22 +6,9 @@ source [file join $root scripts measure.tcl]
 set scratch [file join /tmp ransca_post_test_[pid]]
 file mkdir $scratch
 
-set passed 0
-set failed 0
+source [file join $root tests check.tcl]
 set pi [expr {acos(-1)}]
 set period [expr {100e-9 / 13.0}]
-
-# Report one case
-proc check {name condition {detail ""}} {
-    global passed failed
-    if {$condition} {
-        incr passed
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name $detail"
-    }
-}
 
 # Write a record from piecewise-linear signals
 # signals is a dict of name to a flat list of time and value pairs. Every signal is

@@ -37,7 +37,23 @@ Nothing is drawn or extracted yet, and the model does not exist yet.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-RESULTS_TABLE
+| `conversion_typical`, code error on 16 DC steps | at most 1 LSB | 0.976 LSB | tt | CI |
+| `conversion`, code error on 16 DC steps | at most 1 LSB | 0.976 LSB (0.479 at ss, 0.732 at ff) | all three | CI |
+| `dac_cm`, top-plate common-mode move | at most 20 mV | 17.1 mV (13.0 at tt, 16.8 at ff) | all three | CI |
+| `power`, transistor blocks and reference charge | at most 250 uW | 66.4 uW | tt | CI |
+| `track_sfdr`, held top plate, 4.336 MHz, 2.0 Vpp | at least 65 dB | 68.4 dB (71.6 at tt, 74.7 at ff) | all three | CI |
+| `comparator_decision`, worst of 30 samples | at most 3.0 ns | 1.468 ns | ss_1v08_m20 | CI |
+| `comparator_offset`, sigma of 30 samples | at most 5 mV (stretch 3 mV) | 2.14 mV | ss_1v08_m20 | CI |
+| Tone on the whole converter, 64 points at bin 27 | no code at 0 or 1023 | codes 26 to 997, SNDR 63.7 dB, SFDR 69.7 dB | tt | `make sim CORNER=tt` |
+| CPU time of one converter deck | | 1348 s | tt | `make sim CORNER=tt` |
+
+"CI" is the run of `make test` on a clean clone at commit e10bebb. The comparator rows
+are specified on the extracted layout and are met here on the schematic only, because
+nothing is drawn yet. The `make sim` record in `runs/sim_tt.txt` was made before the
+final PMOS of weights 256 and 128 was trimmed from 13 and 6.5 um to 12.5 and 6.25 um.
+At tt the code error is 0.976 LSB at the two outermost steps (plus and minus 0.938 V),
+where the converter is about 0.48 LSB off. Before that trim it was 0.025 LSB. The row is
+met, with little margin, and the cause is still open (see `doc/failures.rst`).
 
 Rows not yet met, parts not yet built and the planted faults still to come are listed in
 `signoff/pending`, which CI prints.
