@@ -57,15 +57,21 @@ Every register changes on the falling edge of ``clk``, and the comparator decide
 ``clk`` is high. The top-plate switches are on in states 0 to 2. The DAC keeps the last
 conversion's levels in state 0 and returns to rest at the start of state 1, so that the
 top plates are near 0.5 V when the switches close. The switches open at the falling edge
-that starts state 3, and ``range``, a copy of ``sample`` delayed by about 0.3 ns, then
-returns the weight-32 halves to rest. Decision i (1 to 10) is made in state i + 2 and
+that starts state 3, and ``range``, a copy of ``sample`` delayed by 0.41 ns at tt and
+0.55 ns at ss_1v08_m20, then returns the weight-32 halves to rest. Decision i (1 to 10) is made in state i + 2 and
 moves weight 2^(9-i) at the following falling edge. The code and ``valid`` appear at the
 falling edge that starts the next state 0.
 
 The comparator clock is ``clk`` gated off by ``sample``. The logic's outputs are
 delayed by 1.0 ns after its clock edge in simulation, which is the slow-corner budget
-for clock buffer, clock tree, register and output. The bottom-plate drivers then have
-0.3 ns, and the array has 2.5 ns to settle to a quarter LSB.
+for clock buffer, clock tree, register and output. The plan gives the bottom-plate
+drivers 0.3 ns after that and the array 2.5 ns to settle to a quarter LSB. From the
+logic pin the weight-256 bottom plate reaches 50% after 0.30 ns at tt and 0.45 ns at
+ss_1v08_m20, so the drivers overrun their share at the slow corner, and the converter
+still converts there within the row.
+
+The delays in this section come from short scratch decks of the clock buffer and of
+both arrays with their drivers (schematic), which are not part of the project.
 
 Blocks
 ------
@@ -172,8 +178,9 @@ Noise
 
 Comparator noise is an estimate. ngspice has no periodic noise analysis and its devices
 are silent in transient, so the figure will come from a ``.noise`` run integrated over
-the StrongARM's integration window. That run has not been made yet. A hand estimate from
-the input pair's operating point at ss_1v08_m20 gives about 0.35 to 0.4 mV rms.
+the StrongARM's integration window. That run has not been made yet. A hand calculation, 4kT/(gm T) with the
+input pair's gm from a scratch operating-point run at ss_1v08_m20 and a 0.43 ns
+integration window, gives about 0.35 to 0.4 mV rms.
 
 Device stress
 -------------

@@ -41,6 +41,12 @@ Outermost DC steps about 0.48 LSB off at tt
    step, from which the own LSB is taken, and the remaining steps. The row is met, the
    cause has not been found, and nothing has been changed for it yet.
 
+Driver delay over its budget at the slow corner
+   A scratch deck of both arrays and drivers measured 0.30 ns at tt and 0.45 ns at
+   ss_1v08_m20 from the logic pin to the weight-256 bottom plate's 50% point, against
+   the plan's 0.3 ns. The converter converts at ss_1v08_m20 with the logic delayed by the
+   full 1.0 ns, so the settling share absorbs it for now. Nothing has been changed yet.
+
 Testbenches
 -----------
 

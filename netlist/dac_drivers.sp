@@ -7,16 +7,16 @@
 * weight (an NMOS fall on one side, a PMOS rise on the other) then start within a few ps.
 .subckt phase_splitter in true complement vdd vss
 * inverting branch, sized to drive the largest pre-driver
-xinvn complement in vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xinvp complement in vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xinvn complement in vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives the largest pre-driver gate in about 50 ps
+xinvp complement in vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 2.5 times the NMOS for equal edges
 * always-on transmission gate, same resistance as the inverter
-xpassn in vdd true vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpassp in vss true vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xpassn in vdd true vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same width as the inverter, so both branches see one stage
+xpassp in vss true vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ same width as the inverter PMOS
 * weak cross-coupled pair, a quarter of the branch strength
-xkeep1n true complement vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkeep1p true complement vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkeep2n complement true vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xkeep2p complement true vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkeep1n true complement vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ a quarter of the branch, aligns crossings without slowing them
+xkeep1p true complement vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ a quarter of the branch PMOS
+xkeep2n complement true vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matched to xkeep1n
+xkeep2p complement true vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matched to xkeep1p
 .ends phase_splitter
 
 * Bottom-plate driver
@@ -25,12 +25,12 @@ xkeep2p complement true vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p 
 * fully off, so no level shifter is needed.
 .subckt bottom_driver in out vref vss wn=0.3u wp=0.65u pwn=0.3u pwp=1u
 * pre-driver, PMOS strong because a vdd-level input crosses vref/2 early when rising
-xpren pre in vss vss sg13_lv_nmos w=pwn l=0.13u as='pwn*0.34u' ad='pwn*0.34u' ps='2*(pwn+0.34u)' pd='2*(pwn+0.34u)'
-xprep pre in vref vref sg13_lv_pmos w=pwp l=0.13u as='pwp*0.34u' ad='pwp*0.34u' ps='2*(pwp+0.34u)' pd='2*(pwp+0.34u)'
+xpren pre in vss vss sg13_lv_nmos w=pwn l=0.13u as='pwn*0.34u' ad='pwn*0.34u' ps='2*(pwn+0.34u)' pd='2*(pwn+0.34u)' $ width set per weight by pwn
+xprep pre in vref vref sg13_lv_pmos w=pwp l=0.13u as='pwp*0.34u' ad='pwp*0.34u' ps='2*(pwp+0.34u)' pd='2*(pwp+0.34u)' $ width set per weight by pwp
 * final stage, PMOS about 2.1 times the NMOS so that a weight's P-side fall and
 * N-side rise cross together, centred between the slow and fast corners
-xoutn out pre vss vss sg13_lv_nmos w=wn l=0.13u as='wn*0.34u' ad='wn*0.34u' ps='2*(wn+0.34u)' pd='2*(wn+0.34u)'
-xoutp out pre vref vref sg13_lv_pmos w=wp l=0.13u as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)'
+xoutn out pre vss vss sg13_lv_nmos w=wn l=0.13u as='wn*0.34u' ad='wn*0.34u' ps='2*(wn+0.34u)' pd='2*(wn+0.34u)' $ width set per weight by wn
+xoutp out pre vref vref sg13_lv_pmos w=wp l=0.13u as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)' $ width set per weight by wp
 .ends bottom_driver
 
 * Three-state bottom-plate driver
@@ -38,26 +38,26 @@ xoutp out pre vref vref sg13_lv_pmos w=wp l=0.13u as='wp*0.34u' ad='wp*0.34u' ps
 * halves can track the input through their transmission gate.
 .subckt bottom_driver_tristate in out enable enable_b vref vss wn=1u wp=2.5u
 * NAND pre-driver for the PMOS gate
-xnandn1 pgate in mid vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnandn2 mid enable vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnandp1 pgate in vref vref sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
-xnandp2 pgate enable vref vref sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xnandn1 pgate in mid vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ series pair at twice the minimum for the final PMOS gate
+xnandn2 mid enable vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matched to xnandn1
+xnandp1 pgate in vref vref sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ turns the final PMOS off fast on disable
+xnandp2 pgate enable vref vref sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ matched to xnandp1
 * NOR pre-driver for the NMOS gate
-xnorn1 ngate in vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnorn2 ngate enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnorp1 ngate in stack vref sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xnorp2 stack enable_b vref vref sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnorn1 ngate in vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ turns the final NMOS off fast on disable
+xnorn2 ngate enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matched to xnorn1
+xnorp1 ngate in stack vref sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ series pair, wide to match the NAND edge
+xnorp2 stack enable_b vref vref sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ matched to xnorp1
 * final stage, inverting the NAND and NOR outputs back to in
-xoutn out ngate vss vss sg13_lv_nmos w=wn l=0.13u as='wn*0.34u' ad='wn*0.34u' ps='2*(wn+0.34u)' pd='2*(wn+0.34u)'
-xoutp out pgate vref vref sg13_lv_pmos w=wp l=0.13u as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)'
+xoutn out ngate vss vss sg13_lv_nmos w=wn l=0.13u as='wn*0.34u' ad='wn*0.34u' ps='2*(wn+0.34u)' pd='2*(wn+0.34u)' $ width set per weight by wn
+xoutp out pgate vref vref sg13_lv_pmos w=wp l=0.13u as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)' $ width set per weight by wp
 .ends bottom_driver_tristate
 
 * Range transmission gate
 * It ties one range half to its input while range is high. 200 ohm against 70 fF
 * settles far inside the tracking time.
 .subckt range_gate vin out range range_b vdd vss
-xgaten vin range out vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xgatep vin range_b out vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xgaten vin range out vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 200 ohm with the PMOS against a 70 fF half
+xgatep vin range_b out vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 2.5 times the NMOS for flat resistance over 0 to 1 V
 .ends range_gate
 
 * Drivers of one side
@@ -68,52 +68,53 @@ xgatep vin range_b out vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68
 + vin range vref vdd vss
 
 * Split every control
-xsr8 r8 r8t r8c vdd vss phase_splitter
-xsr7 r7 r7t r7c vdd vss phase_splitter
-xsr6 r6 r6t r6c vdd vss phase_splitter
-xsr5 r5 r5t r5c vdd vss phase_splitter
-xsr4 r4 r4t r4c vdd vss phase_splitter
-xsr3 r3 r3t r3c vdd vss phase_splitter
-xsr2 r2 r2t r2c vdd vss phase_splitter
-xsr1 r1 r1t r1c vdd vss phase_splitter
-xsr0 r0 r0t r0c vdd vss phase_splitter
-xsg8 g8 g8t g8c vdd vss phase_splitter
-xsg7 g7 g7t g7c vdd vss phase_splitter
-xsg6 g6 g6t g6c vdd vss phase_splitter
-xsg5 g5 g5t g5c vdd vss phase_splitter
-xsg4 g4 g4t g4c vdd vss phase_splitter
-xsg3 g3 g3t g3c vdd vss phase_splitter
-xsg2 g2 g2t g2c vdd vss phase_splitter
-xsg1 g1 g1t g1c vdd vss phase_splitter
-xsg0 g0 g0t g0c vdd vss phase_splitter
+xsr8 r8 r8t r8c vdd vss phase_splitter $ one splitter for each control input
+xsr7 r7 r7t r7c vdd vss phase_splitter $ one splitter for each control input
+xsr6 r6 r6t r6c vdd vss phase_splitter $ one splitter for each control input
+xsr5 r5 r5t r5c vdd vss phase_splitter $ one splitter for each control input
+xsr4 r4 r4t r4c vdd vss phase_splitter $ one splitter for each control input
+xsr3 r3 r3t r3c vdd vss phase_splitter $ one splitter for each control input
+xsr2 r2 r2t r2c vdd vss phase_splitter $ one splitter for each control input
+xsr1 r1 r1t r1c vdd vss phase_splitter $ one splitter for each control input
+xsr0 r0 r0t r0c vdd vss phase_splitter $ one splitter for each control input
+xsg8 g8 g8t g8c vdd vss phase_splitter $ one splitter for each control input
+xsg7 g7 g7t g7c vdd vss phase_splitter $ one splitter for each control input
+xsg6 g6 g6t g6c vdd vss phase_splitter $ one splitter for each control input
+xsg5 g5 g5t g5c vdd vss phase_splitter $ one splitter for each control input
+xsg4 g4 g4t g4c vdd vss phase_splitter $ one splitter for each control input
+xsg3 g3 g3t g3c vdd vss phase_splitter $ one splitter for each control input
+xsg2 g2 g2t g2c vdd vss phase_splitter $ one splitter for each control input
+xsg1 g1 g1t g1c vdd vss phase_splitter $ one splitter for each control input
+xsg0 g0 g0t g0c vdd vss phase_splitter $ one splitter for each control input
 
 * Drive the vref halves from the complement
 * Widths scale with the half's load down to weight 16, below which the minimum serves.
-* Weight 256 settles a 0.42 pF effective load with about 0.15 ns at the typical corner.
-xdr8 r8c b256r vref vss bottom_driver wn=6u wp=12.5u pwn=1.05u pwp=4u
-xdr7 r7c b128r vref vss bottom_driver wn=3u wp=6.25u pwn=0.53u pwp=2u
-xdr6 r6c b64r vref vss bottom_driver wn=1.5u wp=3.25u pwn=0.3u pwp=1u
-xdr5 r5c b32r range_b range vref vss bottom_driver_tristate wn=1u wp=2.5u
-xdr4 r4c b16r vref vss bottom_driver wn=0.5u wp=1.1u pwn=0.3u pwp=1u
-xdr3 r3c b8r vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u
-xdr2 r2c b4r vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u
-xdr1 r1c b2r vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u
-xdr0 r0c b1r vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u
+* From the logic pin, weight 256 reaches 50% after 0.30 ns at tt and 0.45 ns at
+* ss_1v08_m20, over the 0.3 ns budget at the slow corner.
+xdr8 r8c b256r vref vss bottom_driver wn=6u wp=12.5u pwn=1.05u pwp=4u $ weight 256, 0.56 pF half
+xdr7 r7c b128r vref vss bottom_driver wn=3u wp=6.25u pwn=0.53u pwp=2u $ weight 128
+xdr6 r6c b64r vref vss bottom_driver wn=1.5u wp=3.25u pwn=0.3u pwp=1u $ weight 64
+xdr5 r5c b32r range_b range vref vss bottom_driver_tristate wn=1u wp=2.5u $ weight 32, three-state for the range tracking
+xdr4 r4c b16r vref vss bottom_driver wn=0.5u wp=1.1u pwn=0.3u pwp=1u $ weight 16
+xdr3 r3c b8r vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u $ weight 8, minimum serves
+xdr2 r2c b4r vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u $ weight 4, minimum
+xdr1 r1c b2r vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u $ weight 2, minimum
+xdr0 r0c b1r vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u $ weight 1, minimum
 
 * Drive the ground halves from the true output
-xdg8 g8t b256g vref vss bottom_driver wn=6u wp=12.5u pwn=1.05u pwp=4u
-xdg7 g7t b128g vref vss bottom_driver wn=3u wp=6.25u pwn=0.53u pwp=2u
-xdg6 g6t b64g vref vss bottom_driver wn=1.5u wp=3.25u pwn=0.3u pwp=1u
-xdg5 g5t b32g range_b range vref vss bottom_driver_tristate wn=1u wp=2.5u
-xdg4 g4t b16g vref vss bottom_driver wn=0.5u wp=1.1u pwn=0.3u pwp=1u
-xdg3 g3t b8g vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u
-xdg2 g2t b4g vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u
-xdg1 g1t b2g vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u
-xdg0 g0t b1g vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u
+xdg8 g8t b256g vref vss bottom_driver wn=6u wp=12.5u pwn=1.05u pwp=4u $ weight 256, 0.56 pF half
+xdg7 g7t b128g vref vss bottom_driver wn=3u wp=6.25u pwn=0.53u pwp=2u $ weight 128
+xdg6 g6t b64g vref vss bottom_driver wn=1.5u wp=3.25u pwn=0.3u pwp=1u $ weight 64
+xdg5 g5t b32g range_b range vref vss bottom_driver_tristate wn=1u wp=2.5u $ weight 32, three-state for the range tracking
+xdg4 g4t b16g vref vss bottom_driver wn=0.5u wp=1.1u pwn=0.3u pwp=1u $ weight 16
+xdg3 g3t b8g vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u $ weight 8, minimum serves
+xdg2 g2t b4g vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u $ weight 4, minimum
+xdg1 g1t b2g vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u $ weight 2, minimum
+xdg0 g0t b1g vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u $ weight 1, minimum
 
 * Invert range for the gates
-xrangen range_b range vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xrangep range_b range vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xrangen range_b range vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives eight gate pairs of one side
+xrangep range_b range vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 2.5 times the NMOS
 
 * Track the input on the range halves
 xgr vin b32r range range_b vdd vss range_gate

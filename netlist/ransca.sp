@@ -52,8 +52,8 @@ xdriversn up8 up7 up6 up5 up4 up3 up2 up1 up0
 * Decouple the supplies
 * 20 pF on vref refills a weight-256 step (0.3 pC) with 15 mV of droop, and the
 * 10 ohm source restores it with a 0.2 ns time constant.
-xdecouplevref vref vss cap_cmim w=115u l=115u
-xdecouplevdd vdd vss cap_cmim w=115u l=115u
+xdecouplevref vref vss cap_cmim w=115u l=115u $ 20 pF, holds vref droop at a weight-256 step to about 15 mV
+xdecouplevdd vdd vss cap_cmim w=115u l=115u $ 20 pF, local supply for the clock and driver edges
 
 * Top plates
 * switch, comparator input and array routing, about 15 fF a side beyond the devices

@@ -73,6 +73,7 @@ failed stands in `signoff/pending`.
 | `make test` | Builds everything from source, runs the measurement script tests, then `signoff run signoff/ransca.toml` |
 | `make cosim` | Builds the d_cosim library of the SAR logic with `ngspice vlnggen` |
 | `make netlist` | Rewrites the generated files into `build/` for signoff's rebuilt check |
+| `signoff sim signoff/ransca.toml bootstrap --corner tt` | Prints the sampling switch's on-resistance and its variation. `signoff run` skips this testbench, because no row uses it |
 
 `CORNER` takes `tt`, `ss_1v08_m20` or `ff_1v32_85`. CI runs `.ci/run`, which calls
 `make test`.
