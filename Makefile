@@ -2,10 +2,13 @@
 
 CORNER ?= tt
 CONFIG := signoff/ransca.toml
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := comparator bootstrap_switch
 
 include rtl/rtl.mk
 
-.PHONY: all netlist test test-scripts signoff sim clean
+.PHONY: all netlist test test-scripts signoff sim layout extract clean
 
 all: cosim netlist
 
@@ -34,6 +37,19 @@ signoff: all
 # Convert the DC steps and a tone at one corner
 sim: all
 	tclsh scripts/sim.tcl $(CORNER)
+
+# Draw the comparator and the switch
+# Each script runs from the project root and writes build/layout/CELL.gds.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+
+# Extract both drawn cells
+extract: layout
+	signoff extract signoff/comparator.toml comparator
+	signoff extract signoff/bootstrap_switch.toml bootstrap_switch
 
 clean:
 	rm -rf build
