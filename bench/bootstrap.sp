@@ -34,7 +34,7 @@ isink vout 0 pwl 0 0 45n 0 46n 1m 330n 1m 331n 0
 
 .control
 save v(vin) v(vout) v(sample) v(vdd) i(vsense)
-save v(xdut.gate) v(xdut.top) v(xdut.bottom) v(xdut.pgate) v(xdut.discharge) v(xdut.samplen) v(xdut.sample_late) v(xdut.pgate_mid)
+save v(xdut.gate) v(xdut.top) v(xdut.bottom) v(xdut.body) v(xdut.pgate) v(xdut.discharge) v(xdut.samplen) v(xdut.sample_late) v(xdut.pgate_mid)
 save v(xdut.hold) v(xdut.hold_mid) v(xdut.late1) v(xdut.sample_later)
 tran 20p 360n
 
@@ -53,36 +53,66 @@ end
 echo ron_ohm = $&ron_max
 echo ron_variation_ohm = $&ron_variation
 
-* Count device voltage limits
-* Count each terminal pair of each device that exceeds the kit's 1.6 V lv limits at any time.
-* VGB of the two boosted NMOS devices is skipped while their channel is inverted (both VGS and VGD above 0.3 V).
-define over(x) vecmax(abs(x)) gt 1.6
-define stress(d, g, s, b) over(g - s) + over(g - d) + over(d - s) + over(g - b) + over(s - b) + over(d - b)
-define offstate(d, g, s) ((g - s) lt 0.3) or ((g - d) lt 0.3)
-define boosted(d, g, s, b) over(g - s) + over(g - d) + over(d - s) + over((g - b) * offstate(d, g, s)) + over(s - b) + over(d - b)
-let zero = 0 * time
-let count = boosted(v(vout), v(xdut.gate), v(vin), zero)
-let count = count + boosted(v(xdut.bottom), v(xdut.gate), v(vin), zero)
-let count = count + stress(v(xdut.top), v(xdut.gate), v(vdd), v(xdut.top))
-let count = count + stress(v(xdut.bottom), v(xdut.hold), zero, zero)
-let count = count + stress(v(xdut.gate), v(xdut.pgate), v(xdut.top), v(xdut.top))
-let count = count + stress(v(xdut.pgate), v(sample), v(vdd), v(vdd))
-let count = count + stress(v(xdut.pgate), v(sample), v(xdut.pgate_mid), zero)
-let count = count + stress(v(xdut.pgate_mid), v(xdut.sample_late), v(xdut.bottom), zero)
-let count = count + stress(v(xdut.gate), v(vdd), v(xdut.discharge), zero)
-let count = count + stress(v(xdut.discharge), v(xdut.samplen), zero, zero)
-let count = count + stress(v(xdut.samplen), v(sample), v(vdd), v(vdd))
-let count = count + stress(v(xdut.samplen), v(sample), zero, zero)
-let count = count + stress(v(xdut.sample_late), v(xdut.samplen), v(vdd), v(vdd))
-let count = count + stress(v(xdut.sample_late), v(xdut.samplen), zero, zero)
-let count = count + stress(v(xdut.hold), v(sample), v(vdd), v(vdd))
-let count = count + stress(v(xdut.hold), v(xdut.sample_later), v(vdd), v(vdd))
-let count = count + stress(v(xdut.hold), v(sample), v(xdut.hold_mid), zero)
-let count = count + stress(v(xdut.hold_mid), v(xdut.sample_later), zero, zero)
-let count = count + stress(v(xdut.late1), v(xdut.sample_late), v(vdd), v(vdd))
-let count = count + stress(v(xdut.late1), v(xdut.sample_late), zero, zero)
-let count = count + stress(v(xdut.sample_later), v(xdut.late1), v(vdd), v(vdd))
-let count = count + stress(v(xdut.sample_later), v(xdut.late1), zero, zero)
+* List every device as name, drain, gate, source and bulk
+set devices = ( xinverter_p v(xdut.samplen) v(sample) v(vdd) v(vdd) )
+set devices = ( $devices xinverter_n v(xdut.samplen) v(sample) 0 0 )
+set devices = ( $devices xdelay_p v(xdut.sample_late) v(xdut.samplen) v(vdd) v(vdd) )
+set devices = ( $devices xdelay_n v(xdut.sample_late) v(xdut.samplen) 0 0 )
+set devices = ( $devices xlate1_p v(xdut.late1) v(xdut.sample_late) v(vdd) v(vdd) )
+set devices = ( $devices xlate1_n v(xdut.late1) v(xdut.sample_late) 0 0 )
+set devices = ( $devices xlate2_p v(xdut.sample_later) v(xdut.late1) v(vdd) v(vdd) )
+set devices = ( $devices xlate2_n v(xdut.sample_later) v(xdut.late1) 0 0 )
+set devices = ( $devices xhold_p1 v(xdut.hold) v(sample) v(vdd) v(vdd) )
+set devices = ( $devices xhold_p2 v(xdut.hold) v(xdut.sample_later) v(vdd) v(vdd) )
+set devices = ( $devices xhold_n1 v(xdut.hold) v(sample) v(xdut.hold_mid) 0 )
+set devices = ( $devices xhold_n2 v(xdut.hold_mid) v(xdut.sample_later) 0 0 )
+set devices = ( $devices xswitch v(vout) v(xdut.gate) v(vin) v(xdut.body) )
+set devices = ( $devices xbody_track v(xdut.body) v(xdut.gate) v(vin) v(xdut.body) )
+set devices = ( $devices xbody_hold v(xdut.body) v(xdut.late1) 0 0 )
+set devices = ( $devices xcharge v(xdut.top) v(xdut.gate) v(vdd) v(xdut.top) )
+set devices = ( $devices xbottom_reset v(xdut.bottom) v(xdut.hold) 0 0 )
+set devices = ( $devices xconnect v(xdut.gate) v(xdut.pgate) v(xdut.top) v(xdut.top) )
+set devices = ( $devices xbottom_input v(xdut.bottom) v(xdut.gate) v(vin) v(xdut.body) )
+set devices = ( $devices xpgate_up v(xdut.pgate) v(sample) v(vdd) v(vdd) )
+set devices = ( $devices xpgate_down v(xdut.pgate) v(sample) v(xdut.pgate_mid) 0 )
+set devices = ( $devices xpgate_late v(xdut.pgate_mid) v(xdut.sample_late) v(xdut.bottom) 0 )
+set devices = ( $devices xgate_cascode v(xdut.gate) v(vdd) v(xdut.discharge) v(xdut.discharge) )
+set devices = ( $devices xgate_off v(xdut.discharge) v(xdut.samplen) 0 0 )
+let device_count = 24
+
+* Print each terminal pair over the kit's 1.6 V lv limit
+* Power-up is left out, because the operating point starts the boost capacitor charged and
+* the first 5 ns only settle it.
+let after = time gt 5n
+let count = 0
+let n = 0
+while n lt device_count
+  let base = 5 * n
+  let index = base + 1
+  set name = $devices[$&index]
+  let index = base + 2
+  let drain = $devices[$&index]
+  let index = base + 3
+  let gate = $devices[$&index]
+  let index = base + 4
+  let source = $devices[$&index]
+  let index = base + 5
+  let bulk = $devices[$&index]
+  let peak_vgs = vecmax(abs(gate - source) * after)
+  let peak_vgd = vecmax(abs(gate - drain) * after)
+  let peak_vds = vecmax(abs(drain - source) * after)
+  let peak_vgb = vecmax(abs(gate - bulk) * after)
+  let peak_vsb = vecmax(abs(source - bulk) * after)
+  let peak_vdb = vecmax(abs(drain - bulk) * after)
+  foreach pair vgs vgd vds vgb vsb vdb
+    let peak = peak_$pair
+    if peak gt 1.6
+      echo stress $name $pair peak $&peak V
+      let count = count + 1
+    end
+  end
+  let n = n + 1
+end
 echo soa_warnings = $&count
 .endc
 

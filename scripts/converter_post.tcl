@@ -7,9 +7,14 @@ source [file join $root scripts measure.tcl]
 # Locate the record
 set data [measure::record_path converter.data $argv]
 set steps 16
+set tones 4
 if {$argc >= 2} {
     set steps [lindex $argv 1]
 }
+if {$argc >= 3} {
+    set tones [lindex $argv 2]
+}
+set conversions [expr {$steps + $tones}]
 
 # Read the record
 puts "converter_post: reading $data"
@@ -36,8 +41,8 @@ set clock_rises [measure::crossings $times $wave(clk) $half rise]
 set valid_rises [measure::crossings $times $wave(valid) $half rise]
 set valid_falls [measure::crossings $times $wave(valid) $half fall]
 puts "converter_post: [llength $opens] samples taken, [llength $valid_rises] codes marked valid"
-if {[llength $valid_rises] < $steps} {
-    puts stderr "converter_post: only [llength $valid_rises] valid codes, $steps needed"
+if {[llength $valid_rises] < $conversions} {
+    puts stderr "converter_post: only [llength $valid_rises] valid codes, $conversions needed"
     exit 1
 }
 
@@ -46,8 +51,9 @@ foreach p $wave(topp) n $wave(topn) {
     lappend common [expr {0.5 * ($p + $n)}]
 }
 set errors {}
+set tone_errors {}
 set moves {}
-for {set k 0} {$k < $steps} {incr k} {
+for {set k 0} {$k < $conversions} {incr k} {
     set valid_time [lindex $valid_rises $k]
 
     # Take the last sampling instant before this code
@@ -62,7 +68,8 @@ for {set k 0} {$k < $steps} {incr k} {
         exit 1
     }
 
-    # Check that the input held still while tracking
+    # Check that a DC step held still while tracking
+    # The tone conversions after the steps track a moving input.
     set track_start [expr {$open - 20e-9}]
     foreach t $closes {
         if {$t < $open} {
@@ -71,7 +78,7 @@ for {set k 0} {$k < $steps} {incr k} {
     }
     set input [measure::value_at $times $wave(input) $open]
     set input_start [measure::value_at $times $wave(input) [expr {max($track_start, [lindex $times 0])}]]
-    if {abs($input - $input_start) > 1e-6} {
+    if {$k < $steps && abs($input - $input_start) > 1e-6} {
         puts stderr "converter_post: the input moved while conversion $k tracked"
         exit 1
     }
@@ -101,7 +108,13 @@ for {set k 0} {$k < $steps} {incr k} {
     }
     set code [measure::bus_value $bits $half]
     set error [measure::code_error $held $first_step $code]
-    lappend errors $error
+    if {$k < $steps} {
+        lappend errors $error
+        set kind step
+    } else {
+        lappend tone_errors $error
+        set kind tone
+    }
 
     # Follow the common mode
     # From just after the switch opens to the end of state 12, where sample rises again.
@@ -114,7 +127,7 @@ for {set k 0} {$k < $steps} {incr k} {
     set start [expr {$start + 50e-12}]
     set move [measure::excursion $times $common $start $stop]
     lappend moves $move
-    puts [format "conversion %2d: input %+.4f V, held %+.5f V, lsb %.4f mV, code %4d, error %.3f LSB, common mode %.2f mV" \
+    puts [format "conversion %2d: $kind, input %+.4f V, held %+.5f V, lsb %.4f mV, code %4d, error %.3f LSB, common mode %.2f mV" \
         $k $input $held [expr {1e3 * $first_step / 256.0}] $code $error [expr {1e3 * $move}]]
 }
 
@@ -131,10 +144,13 @@ foreach vdd_v $wave(vdd_pin) vdd_i $wave(vdd_current) vref_v $wave(vref_pin) vre
     lappend power [expr {$vdd_v * $vdd_i + $vref_v * $vref_i}]
 }
 set power_uw [expr {1e6 * [measure::mean_between $times $power $power_start $power_stop]}]
-set conversions [expr {round(($power_stop - $power_start) / ([lindex $closes end] - [lindex $closes end-1]))}]
-puts "converter_post: power over $conversions whole conversions"
+set whole [expr {round(($power_stop - $power_start) / ([lindex $closes end] - [lindex $closes end-1]))}]
+puts "converter_post: power over $whole whole conversions"
 
 puts [format "code_error_lsb = %.4f" [measure::worst $errors]]
+if {$tones > 0} {
+    puts [format "tone_error_lsb = %.4f" [measure::worst $tone_errors]]
+}
 puts [format "cm_error_mv = %.3f" [expr {1e3 * [measure::worst $moves]}]]
 puts [format "power_uw = %.2f" $power_uw]
 

@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
 
 # Locate the record
-set data [measure::record_path tone.data $argv]
+set data [measure::record_path converter.data $argv]
 set count 64
 set bin 27
 

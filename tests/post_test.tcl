@@ -84,7 +84,8 @@ proc run_post {script arguments} {
 
 # Build a record of conversions
 # Each conversion k has a held difference, a code and a common-mode dip. A 30 mV move
-# while the switch is still closing must not count.
+# while the switch is still closing must not count. moving_input holds a flag for each
+# conversion whose input moves while it tracks.
 proc converter_signals {helds codes dips {moving_input 0}} {
     global period
     set edge 1e-12
@@ -126,7 +127,8 @@ proc converter_signals {helds codes dips {moving_input 0}} {
             [expr {$open + 77.7e-9}] [expr {0.5 - $after / 2}]
 
         # Input moves in the hold phase, or in tracking when asked
-        set change [expr {$moving_input ? $open - 5e-9 : $open + 40e-9}]
+        set moving [expr {[lindex $moving_input $k] eq "1"}]
+        set change [expr {$moving ? $open - 5e-9 : $open + 40e-9}]
         lappend input [expr {$change - $edge}] [expr {0.01 * $k}] $change [expr {0.01 * ($k + 1)}]
 
         # Code while valid
@@ -156,7 +158,7 @@ proc converter_signals {helds codes dips {moving_input 0}} {
 set record [file join $scratch converter converter.data]
 file mkdir [file dirname $record]
 write_record $record [converter_signals {0.101 -0.0505 0.0} {562 487 512} {0.007 0.003 0.001}]
-lassign [run_post converter_post.tcl [list $record 3]] code figures output
+lassign [run_post converter_post.tcl [list $record 3 0]] code figures output
 check "converter runs" [expr {$code == 0}] $output
 check "converter code error" [expr {abs([figure $figures code_error_lsb] - 0.75) < 0.01}] [figure $figures code_error_lsb]
 check "converter common mode" [expr {abs([figure $figures cm_error_mv] - 7.0) < 0.1}] [figure $figures cm_error_mv]
@@ -165,25 +167,47 @@ check "converter soa count" [expr {[figure $figures soa_warnings] == 0}]
 
 # Converter, worst in the other order
 write_record $record [converter_signals {0.0 -0.0505 0.101} {512 487 562} {0.001 0.003 0.007}]
-lassign [run_post converter_post.tcl [list $record 3]] code figures output
+lassign [run_post converter_post.tcl [list $record 3 0]] code figures output
 check "converter code error reversed" [expr {abs([figure $figures code_error_lsb] - 0.75) < 0.01}] $output
 check "converter common mode reversed" [expr {abs([figure $figures cm_error_mv] - 7.0) < 0.1}] $output
 
 # Converter, swapped sign of the held input
 write_record $record [converter_signals {-0.101 -0.0505 0.0} {562 487 512} {0.007 0.003 0.001}]
-lassign [run_post converter_post.tcl [list $record 3]] code figures output
+lassign [run_post converter_post.tcl [list $record 3 0]] code figures output
 check "converter swapped sign" [expr {[figure $figures code_error_lsb] > 50}] $output
 
 # Converter, bad records must fail
-write_record $record [converter_signals {0.101 -0.0505 0.0} {562 487 512} {0.007 0.003 0.001} 1]
-check "converter input moving while tracking" [expr {[lindex [run_post converter_post.tcl [list $record 3]] 0] != 0}]
+write_record $record [converter_signals {0.101 -0.0505 0.0} {562 487 512} {0.007 0.003 0.001} {0 1 0}]
+check "converter input moving while tracking" [expr {[lindex [run_post converter_post.tcl [list $record 3 0]] 0] != 0}]
 write_record $record [converter_signals {0.101 -0.0505 0.0} {562 487 512} {0.007 0.003 0.001}] topn
-check "converter missing column" [expr {[lindex [run_post converter_post.tcl [list $record 3]] 0] != 0}]
+check "converter missing column" [expr {[lindex [run_post converter_post.tcl [list $record 3 0]] 0] != 0}]
 write_record $record [converter_signals {0.101 -0.0505 0.0} {562 487 512} {0.007 0.003 0.001}]
-check "converter too few codes" [expr {[lindex [run_post converter_post.tcl [list $record 4]] 0] != 0}]
+check "converter too few codes" [expr {[lindex [run_post converter_post.tcl [list $record 4 0]] 0] != 0}]
 file delete [file join [file dirname $record] run.log]
-check "converter missing log" [expr {[lindex [run_post converter_post.tcl [list $record 3]] 0] != 0}]
-check "converter missing record" [expr {[lindex [run_post converter_post.tcl [list [file join $scratch none.data] 2]] 0] != 0}]
+check "converter missing log" [expr {[lindex [run_post converter_post.tcl [list $record 3 0]] 0] != 0}]
+check "converter missing record" [expr {[lindex [run_post converter_post.tcl [list [file join $scratch none.data] 2 0]] 0] != 0}]
+
+# Converter, tone conversions after the steps
+# The third conversion tracks a moving input and is judged apart: 0.5 LSB off, while
+# the steps' worst is 0.75.
+write_record $record [converter_signals {0.101 -0.0505 0.0} {562 487 512} {0.007 0.003 0.001} {0 0 1}]
+lassign [run_post converter_post.tcl [list $record 2 1]] code figures output
+check "converter tone runs" [expr {$code == 0}] $output
+check "converter tone error" [expr {abs([figure $figures tone_error_lsb] - 0.5) < 0.01}] [figure $figures tone_error_lsb]
+check "converter steps beside a tone" [expr {abs([figure $figures code_error_lsb] - 0.75) < 0.01}] [figure $figures code_error_lsb]
+
+# Converter, tone worst in the other order
+# Two tone conversions, 2.5 LSB off first and 0.75 second, after a step at its code centre.
+write_record $record [converter_signals {0.101 0.0 -0.0505} {562 514 487} {0.007 0.003 0.001} {0 1 1}]
+lassign [run_post converter_post.tcl [list $record 1 2]] code figures output
+check "converter tone error reversed" [expr {abs([figure $figures tone_error_lsb] - 2.5) < 0.01}] $output
+check "converter step alone" [expr {abs([figure $figures code_error_lsb]) < 0.01}] $output
+
+# Converter, a step that moves while it tracks still fails beside tones
+write_record $record [converter_signals {0.101 -0.0505 0.0} {562 487 512} {0.007 0.003 0.001} {1 0 1}]
+check "converter moving step beside tones" [expr {[lindex [run_post converter_post.tcl [list $record 2 1]] 0] != 0}]
+write_record $record [converter_signals {0.101 -0.0505 0.0} {562 487 512} {0.007 0.003 0.001}]
+check "converter too few codes for the tones" [expr {[lindex [run_post converter_post.tcl [list $record 2 2]] 0] != 0}]
 
 # Track, known spur
 # Held samples of a bin-111 tone with a third harmonic 70 dB down, after a dropped first.
@@ -242,7 +266,7 @@ proc tone_signals {clip} {
     }
     return $signals
 }
-set record [file join $scratch tone tone.data]
+set record [file join $scratch tone converter.data]
 file mkdir [file dirname $record]
 write_record $record [tone_signals 0]
 lassign [run_post tone_post.tcl [list $record]] code figures output
