@@ -1,14 +1,14 @@
 # RANSCA build and checks
 
 CORNER ?= tt
-CONFIG := signoff/ransca.toml
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := comparator bootstrap_switch
 
 include rtl/rtl.mk
 
-.PHONY: all netlist test test-scripts signoff sim layout extract clean
+.PHONY: all netlist test test-scripts signoff sim mc margin crossings blocks layout extract layout-rules plots clean
 
 all: cosim netlist
 
@@ -25,18 +25,36 @@ build/cases/dc_steps.txt: scripts/dc_steps.tcl tests/cases/dc_levels.txt
 	tclsh scripts/dc_steps.tcl $@
 
 # Run the script tests, then sign-off
-test: all test-scripts signoff
+test: all test-scripts layout-rules signoff
 
 test-scripts:
 	tclsh tests/measure_test.tcl
 	tclsh tests/post_test.tcl
+	$(PYTHON_EXE) tests/layout_rules_test.py
 
-signoff: all
-	signoff run $(CONFIG)
+# Run the three configurations together
+signoff: all layout
+	tclsh scripts/signoff.tcl
 
 # Convert the DC steps and a tone at one corner
-sim: all
+sim: all layout
 	tclsh scripts/sim.tcl $(CORNER)
+
+# Run the converter on 8 mismatch samples
+mc: all layout
+	tclsh scripts/mc.tcl $(CORNER)
+
+# Delay the logic until a code misses
+margin: all layout
+	tclsh scripts/margin.tcl $(CORNER)
+
+# Run each block's short bench at the crossings
+crossings: all
+	tclsh scripts/crossings.tcl
+
+# Run the driver and clock-buffer benches at one corner
+blocks: all
+	signoff sim bench/crossings.toml drivers clock_buffer --corner $(CORNER) --out build/blocks/$(CORNER)
 
 # Draw the comparator and the switch
 # Each script runs from the project root and writes build/layout/CELL.gds.
@@ -50,6 +68,15 @@ build/layout/%.gds: layout/%.tcl
 extract: layout
 	signoff extract signoff/comparator.toml comparator
 	signoff extract signoff/bootstrap_switch.toml bootstrap_switch
+
+# Measure LU.b and the wide-metal spacing on both drawn cells
+layout-rules: layout
+	$(PYTHON_EXE) scripts/layout_rules.py $(DRAWN:%=build/layout/%.gds)
+
+# Draw a picture of each cell for the datasheet
+plots: layout
+	$(PYTHON_EXE) scripts/layout_plot.py build/layout/comparator.gds doc/comparator_layout.png
+	$(PYTHON_EXE) scripts/layout_plot.py build/layout/bootstrap_switch.gds doc/bootstrap_switch_layout.png
 
 clean:
 	rm -rf build

@@ -142,9 +142,13 @@ while run <= last_run
     if decision = -1
       let lower = test
     end
+    * Take an undecided step as the offset
+    * A step within a fraction of a microvolt of the offset can leave the latch undecided
+    * at the end of the run. The input then sits on the threshold, so the search closes there.
     if decision = 0
-      echo "error: run $&run left the latch undecided"
-      let failed = 1
+      echo "note: run $&run left the latch undecided, the offset is taken at $&test V"
+      let lower = test
+      let upper = test
     end
     let offset = (lower + upper) / 2
   end
@@ -200,6 +204,7 @@ if delay_negative > delay_positive
 end
 echo "offset_mv = $&offset_mv"
 echo "decision_ns = $&decision_ns"
+rusage time
 .endc
 
 .end

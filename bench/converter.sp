@@ -13,6 +13,6 @@ astaircase [%v(staircasep) %v(staircasen)] staircase
 vtonep stepp staircasep sin(0 0.5 4.3meg {tone_start})
 vtonen stepn staircasen sin(0 -0.5 4.3meg {tone_start})
 
+.param run_end='267.5*100n/13'
 .include "$ROOT/bench/converter_core.sp"
-.tran 100p '267.5*period' uic
 .end

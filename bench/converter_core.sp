@@ -1,11 +1,16 @@
 * Converter testbench core
-* Included by the converter and tone decks, which add their input and run length.
+* Included by the converter and tone decks, which add their input and set run_end.
 .include "$ROOT/netlist/ransca.sp"
 .include "$ROOT/netlist/sar_digital.sp"
 
 * Turn on the kit's safe-operating checks
 .param SWSOA=1
 .param period='100n/13'
+
+* Logic delay after each clock edge
+* The slow-corner budget for clock buffer, clock tree, register and output path. The
+* settling-margin run defines it again after this file.
+.param logic_delay=1.0n
 
 * Supplies through their source impedances
 * Both ramp up from zero in 2 ns and the run starts from uic, because the floating top
@@ -35,6 +40,8 @@ xdut vinp vinn vref_pin clk rst_n code9 code8 code7 code6 code5 code4 code3 code
 xloadvalid valid 0 cparasitic c=5f
 
 .options method=gear reltol=1e-4
+.csparam run_end={run_end}
+.tran 100p {run_end} uic
 
 .control
 set wr_singlescale
@@ -42,7 +49,23 @@ set wr_vecnames
 save v(clk) v(xdut.sample_logic) v(xdut.xcore.xswitchp.gate) v(xdut.xcore.topp) v(xdut.xcore.topn) v(valid)
 + v(stepp) v(stepn) v(vdd_pin) v(vref_pin) i(vvdd) i(vvref)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+
+* Run with progress
+* Stop every 100 ns of simulated time to print how far the run is. Each stop adds one time
+* point and changes no tolerance.
+let mark = 100n
+stop when time > $&mark
 run
+let now = time[length(time) - 1]
+while now > mark
+  echo "progress: simulated $&now of $&run_end s"
+  delete all
+  let mark = mark + 100n
+  stop when time > $&mark
+  resume
+  let now = time[length(time) - 1]
+end
+delete all
 rusage all
 let clk = v(clk)
 let sample_logic = v(xdut.sample_logic)

@@ -2,7 +2,8 @@
 
 * Turn on the kit's safe-operating checks
 .param SWSOA=1
-.param period='100n/13'
+.param frame=100n
+.param period='frame/13'
 .param tone='111/256*10meg'
 
 * Supply through its source impedance
@@ -14,7 +15,7 @@ xdecouple vdd_pin 0 cap_cmim w=115u l=115u
 
 * Sample as the logic does
 * High for 3 of 13 periods with 100 ps edges, opening at 10 MS/s.
-vsample sample_logic 0 pulse(0 {vdd} 0 100p 100p '3*period-100p' '13*period')
+vsample sample_logic 0 pulse(0 {vdd} 0 100p 100p '3*period-100p' {frame})
 
 * Drive sample as the clock buffer does
 * Its last two inverters, with the 20 fF sample wire.
@@ -43,9 +44,10 @@ xwiretopp topp 0 cparasitic c=15f
 xwiretopn topn 0 cparasitic c=15f
 
 * Let the step grow while the switches are open
-* The 2 ns ceiling gave the same SFDR as a 0.2 ns one within 0.1 dB.
+* The 1 ns ceiling gave the same SFDR as a 0.2 ns one within 0.3 dB. A 2 ns ceiling
+* stopped with a timestep too small at a rising edge of sample (ss_1v32_m20).
 .options method=gear reltol=1e-4
-.tran 50p '257*13*period+5n' 0 2n uic
+.tran 50p '257*frame+5n' 0 1n uic
 
 .control
 set wr_singlescale
@@ -57,6 +59,5 @@ let topp = v(topp)
 let topn = v(topn)
 let vdd_pin = v(vdd_pin)
 wrdata track.data sample_logic topp topn vdd_pin
-rusage totcputime
 .endc
 .end

@@ -6,6 +6,6 @@
 vinputp stepp 0 sin(0.5 0.5 {tone})
 vinputn stepn 0 sin(0.5 -0.5 {tone})
 
+.param run_end='853.5*100n/13'
 .include "$ROOT/bench/converter_core.sp"
-.tran 100p '853.5*period' uic
 .end

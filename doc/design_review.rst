@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had only the
 specification and the plan. They worked concrete cases through it by hand and reported
 the faults below, each with its failing case. A second reading of the plan added the
-cases C1 and C2. The plan carries every fix, and no limit of the specification was eased.
+cases C1 and C2. After the first converter landed, a second review (R12 to R15) read the
+revised plan with the landed netlists and benches, and a review of that converter's runs
+gave the repairs D1 to D7. The plan carries every fix, and no limit of the specification
+was eased.
 
 .. list-table::
    :header-rows: 1
@@ -91,12 +94,86 @@ cases C1 and C2. The plan carries every fix, and no limit of the specification w
      - serious
      - The d_cosim model delays every output by 1.0 ns after its clock edge at every
        corner, the slow-corner budget for clock buffer, tree, register and output.
-     - ``conversion_typical`` and ``conversion`` rows.
+     - ``conversion_typical`` and ``conversion`` rows. ``make margin`` delays the logic
+       further at ss_1v08_m20 until a code misses.
    * - C2
      - Coupling through the open switch moves the top plates while bits are decided
        on a moving input, and no row uses a moving input on the whole converter.
      - serious
-     - A whole-converter tone whose codes are held against the value sampled at switch
-       opening, to 1 LSB, with extracted switches.
-     - Not yet covered. ``make sim`` runs the tone on the schematic, and the row is on
-       the pending list until the switches are drawn.
+     - After its 16 DC steps the converter deck converts four samples of a full-scale
+       4.3 MHz tone, two of them 12.6 degrees from a zero crossing, and prints
+       ``tone_error_lsb`` against the value held when the switches opened.
+     - Project row ``tone_conversion`` (1 LSB, every corner, extracted switches).
+   * - R12
+     - Once the switch is drawn, every bench simulates its extracted netlist, so a bulk
+       fault patched into the schematic alone is never simulated and is never caught.
+     - serious
+     - The fault puts the charge PMOS in a well tied to vdd in both the layout script and
+       the netlist, so LVS still matches, and rebuilds the layout.
+     - ``bootstrap_bulk`` fault of ``signoff/bootstrap_switch.toml``, which must fail
+       ``track_sfdr``.
+   * - R13
+     - The switch-alone track SFDR was 65.7 to 68.3 dB over the corners, 0.7 dB over the
+       row, and extraction slows the opening edge.
+     - serious
+     - The switch sits in an isolated p-well whose bulk follows the input while it
+       tracks. The switch-alone bench must show 68 dB at every corner and crossing on the
+       schematic and keep 3 dB over the row extracted.
+     - ``track_sfdr`` of ``signoff/bootstrap_switch.toml`` (extracted) and ``make
+       crossings`` (``switch_track`` at five crossings).
+   * - R14
+     - The plan's benches add up to 35 minutes or more on 8 cores, over the 30-minute aim.
+     - minor
+     - The agreement run is folded into the converter bench. XSPICE's own tightening of
+       trtol is set back to ngspice's default after a side-by-side run, the track bench
+       takes a 5 ns largest step, and the three configurations start together.
+     - ``runs/ci_time.txt``, ``runs/xtrtol_tt.txt``.
+   * - R15
+     - A fault in ``cdac.tcl`` rebuilt into ``build/`` never reaches the simulated
+       ``netlist/cdac.sp``.
+     - minor
+     - The fault's build runs ``tclsh netlist/cdac.tcl``, which rewrites the simulated file
+       in the copy.
+     - Not yet covered. The fault needs the model's ``sndr`` row and is on the pending
+       list.
+   * - D1
+     - The outermost DC steps converted 0.48 LSB off at tt, within the 1 LSB row by 0.02.
+     - serious
+     - The comparator's common-mode kickback reached the top plates unevenly through
+       bottom plates held by PMOS to vref and by NMOS to ground, so a differential dip
+       grew with the code. The drivers' final PMOS are stronger and the splitters run from
+       vref.
+     - ``conversion`` rows, aimed at 0.5 LSB or less at every corner.
+   * - D2
+     - ``dac_cm`` had 3 mV of margin at ss_1v08_m20 and ff_1v32_85, and the dip moved by
+       42 mV with the supply.
+     - serious
+     - Vref-level phase splitters, so the two moves of a weight no longer depend on vdd.
+     - ``dac_cm`` row, ``make mc`` and the ``drivers`` bench at the crossings.
+   * - D3
+     - The weight-256 driver took 0.45 ns at ss_1v08_m20 against a 0.3 ns share.
+     - minor
+     - The margin that matters is measured on the whole converter with a later logic.
+     - ``make margin CORNER=ss_1v08_m20``, record in ``runs/``.
+   * - D4
+     - Track SFDR of the switch alone near the row (R13).
+     - serious
+     - Isolated-well switch, see R13.
+     - As R13.
+   * - D5
+     - The kit's SOA messages showed VGB of 1.71 V on the main switch, 1.64 V on the
+       bottom-input device and VDB of 1.64 V on the gate cascode.
+     - serious
+     - The switch devices sit in isolated wells that follow the input, and each
+       remaining terminal pair over 1.6 V is listed with its reason in the datasheet.
+     - ``bootstrap`` bench at the three corners, stress table in the datasheet.
+   * - D6
+     - The driver-delay and clock-buffer figures came from decks outside the project.
+     - minor
+     - ``bench/drivers.sp`` and ``bench/clock_buffer.sp``.
+     - ``make blocks CORNER=...`` and ``make crossings``.
+   * - D7
+     - ``bench/converter.sp`` and ``bench/tone.sp`` repeated most of their lines.
+     - minor
+     - Both include ``bench/converter_core.sp``.
+     - ``converter`` bench in CI, ``make sim``.

@@ -45,7 +45,28 @@ Driver delay over its budget at the slow corner
    A scratch deck of both arrays and drivers measured 0.30 ns at tt and 0.45 ns at
    ss_1v08_m20 from the logic pin to the weight-256 bottom plate's 50% point, against
    the plan's 0.3 ns. The converter converts at ss_1v08_m20 with the logic delayed by the
-   full 1.0 ns, so the settling share absorbs it for now. Nothing has been changed yet.
+   full 1.0 ns, so the settling share absorbs it. The ``drivers`` bench now measures it,
+   and the settling margin run (``make margin``) measures what is left of the settling
+   share.
+
+Common-mode dip followed the supply
+   The ``drivers`` bench (schematic, landed netlists) gave a dip of -17.2 mV at
+   ss_1v08_m20 and +24.7 mV at the same process and temperature with 1.32 V, and
+   +16.6 mV at ff_1v32_85 against -13.9 mV at 1.08 V. The phase splitter ran from vdd and
+   the pre-drivers from vref, so the rising and the falling control crossed the
+   pre-drivers' threshold at a share of their edge that moved with vdd, and the N side's
+   PMOS rise moved against the P side's NMOS fall by about 60 ps. The splitter now runs
+   from vref behind one level inverter common to both branches.
+
+vref splitter as first drawn lagged on the PMOS side
+   Moving the splitter to vref swapped its branches, so the rising true came from the
+   inverter and the falling complement from the transmission gate. The PMOS move then
+   lagged by 80 ps at every corner and the dip reached 26 to 33 mV, now with little
+   spread. The inverter PMOS went from 1.5 to 3 um, the transmission gate from 0.6 and
+   1.5 um to 0.4 and 1 um, and the final PMOS of weights 256 and 128 from 12.5 and
+   6.25 um to 14 and 7 um. The ``drivers`` bench then gave dips of 9.2 to 16.0 mV over
+   the three corners and the two supply crossings, at a cost of 0.14 ns of delay at
+   ss_1v08_m20 (0.57 and 0.60 ns).
 
 Testbenches
 -----------
@@ -63,6 +84,32 @@ filesource parameters without defaults
 Measures on expressions
    A ``.meas`` on ``v(a)-v(b)`` is read as a parameter expression and fails. Wrap such
    expressions in ``par('...')``.
+
+Settling read while the comparator evaluated
+   The first ``drivers`` bench read the weight-256 step's final value with the clock
+   high, and reported 1.5 LSB of settling error at every corner. The comparator's
+   kickback was in that reading. Every reading is now taken 20 ps before a rising edge,
+   while the comparator is in reset, and the error at the next comparison is 0.010 to
+   0.013 LSB.
+
+Two runs compared on different netlists
+   A short run of the outermost step gave a different held value and an LSB 0.45% larger
+   than the full converter run at the same corner, because the switch and comparator
+   netlists had changed in the working tree between the two starts. Comparisons now
+   run on copies of the netlists taken at one moment.
+
+``par()`` in a control-section ``meas``
+   ``meas tran x find par('v(a)-v(b)')`` fails there with "no such vector". A ``let``
+   vector of the difference serves.
+
+Progress stops that fired at every step
+   ``stop when time > t`` stays true once passed, so the run stopped at every later time
+   point. The converter deck deletes each stop after it fires and sets the next.
+
+A swept parameter needs its own deck
+   ``signoff sim --at`` only sets a parameter that the deck itself names in braces, and
+   a later ``.param`` of the same name wins over an earlier one. The settling-margin run
+   therefore writes one copy of the converter deck for each logic delay.
 
 Comparator
 ----------

@@ -2,21 +2,27 @@
 * Junction areas follow the kit's single-finger layout: 0.34 um of diffusion beyond the gate.
 
 * Phase splitter
-* Both outputs leave through one stage, an inverter and an always-on transmission gate,
-* and the weak cross-coupled pair pulls their crossings together. The two moves of a
-* weight (an NMOS fall on one side, a PMOS rise on the other) then start within a few ps.
-.subckt phase_splitter in true complement vdd vss
-* inverting branch, sized to drive the largest pre-driver
-xinvn complement in vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives the largest pre-driver gate in about 50 ps
-xinvp complement in vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 2.5 times the NMOS for equal edges
-* always-on transmission gate, same resistance as the inverter
-xpassn in vdd true vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same width as the inverter, so both branches see one stage
-xpassp in vss true vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ same width as the inverter PMOS
+* Both outputs leave one vref-level edge through one stage each, an inverter for true and
+* an always-on transmission gate for complement, and the weak cross-coupled pair pulls
+* their crossings together. The whole splitter runs from vref, so its edges cross the
+* pre-drivers' vref/2 threshold at the same share of their swing at every supply. A
+* vdd-level splitter moved the two moves of a weight apart by the supply, which swung
+* the common-mode dip from -17 to +25 mV between 1.08 and 1.32 V at the slow corner.
+.subckt phase_splitter in true complement vref vss
+* level inverter, common to both branches
+xlevn level in vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives both branches in about 40 ps; a vdd-level input turns its PMOS fully off
+xlevp level in vref vref sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 2.5 times the NMOS for equal edges
+* inverting branch gives true
+xinvn true level vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ falls only when a weight returns to rest
+xinvp true level vref vref sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ wide, because its rise starts the slower PMOS move of the weight
+* pass branch gives complement
+xpassn level vref complement vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ narrow, so that the falling complement waits for the rising true
+xpassp level vss complement vref sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.5 times the NMOS for flat resistance
 * weak cross-coupled pair, a quarter of the branch strength
 xkeep1n true complement vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ a quarter of the branch, aligns crossings without slowing them
-xkeep1p true complement vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ a quarter of the branch PMOS
+xkeep1p true complement vref vref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ a quarter of the branch PMOS
 xkeep2n complement true vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matched to xkeep1n
-xkeep2p complement true vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matched to xkeep1p
+xkeep2p complement true vref vref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matched to xkeep1p
 .ends phase_splitter
 
 * Bottom-plate driver
@@ -27,8 +33,8 @@ xkeep2p complement true vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p 
 * pre-driver, PMOS strong because a vdd-level input crosses vref/2 early when rising
 xpren pre in vss vss sg13_lv_nmos w=pwn l=0.13u as='pwn*0.34u' ad='pwn*0.34u' ps='2*(pwn+0.34u)' pd='2*(pwn+0.34u)' $ width set per weight by pwn
 xprep pre in vref vref sg13_lv_pmos w=pwp l=0.13u as='pwp*0.34u' ad='pwp*0.34u' ps='2*(pwp+0.34u)' pd='2*(pwp+0.34u)' $ width set per weight by pwp
-* final stage, PMOS about 2.1 times the NMOS so that a weight's P-side fall and
-* N-side rise cross together, centred between the slow and fast corners
+* final stage, PMOS about 2.3 times the NMOS so that a weight's P-side fall and
+* N-side rise cross together
 xoutn out pre vss vss sg13_lv_nmos w=wn l=0.13u as='wn*0.34u' ad='wn*0.34u' ps='2*(wn+0.34u)' pd='2*(wn+0.34u)' $ width set per weight by wn
 xoutp out pre vref vref sg13_lv_pmos w=wp l=0.13u as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)' $ width set per weight by wp
 .ends bottom_driver
@@ -68,31 +74,31 @@ xgatep vin range_b out vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68
 + vin range vref vdd vss
 
 * Split every control
-xsr8 r8 r8t r8c vdd vss phase_splitter $ one splitter for each control input
-xsr7 r7 r7t r7c vdd vss phase_splitter $ one splitter for each control input
-xsr6 r6 r6t r6c vdd vss phase_splitter $ one splitter for each control input
-xsr5 r5 r5t r5c vdd vss phase_splitter $ one splitter for each control input
-xsr4 r4 r4t r4c vdd vss phase_splitter $ one splitter for each control input
-xsr3 r3 r3t r3c vdd vss phase_splitter $ one splitter for each control input
-xsr2 r2 r2t r2c vdd vss phase_splitter $ one splitter for each control input
-xsr1 r1 r1t r1c vdd vss phase_splitter $ one splitter for each control input
-xsr0 r0 r0t r0c vdd vss phase_splitter $ one splitter for each control input
-xsg8 g8 g8t g8c vdd vss phase_splitter $ one splitter for each control input
-xsg7 g7 g7t g7c vdd vss phase_splitter $ one splitter for each control input
-xsg6 g6 g6t g6c vdd vss phase_splitter $ one splitter for each control input
-xsg5 g5 g5t g5c vdd vss phase_splitter $ one splitter for each control input
-xsg4 g4 g4t g4c vdd vss phase_splitter $ one splitter for each control input
-xsg3 g3 g3t g3c vdd vss phase_splitter $ one splitter for each control input
-xsg2 g2 g2t g2c vdd vss phase_splitter $ one splitter for each control input
-xsg1 g1 g1t g1c vdd vss phase_splitter $ one splitter for each control input
-xsg0 g0 g0t g0c vdd vss phase_splitter $ one splitter for each control input
+xsr8 r8 r8t r8c vref vss phase_splitter $ one splitter for each control input
+xsr7 r7 r7t r7c vref vss phase_splitter $ one splitter for each control input
+xsr6 r6 r6t r6c vref vss phase_splitter $ one splitter for each control input
+xsr5 r5 r5t r5c vref vss phase_splitter $ one splitter for each control input
+xsr4 r4 r4t r4c vref vss phase_splitter $ one splitter for each control input
+xsr3 r3 r3t r3c vref vss phase_splitter $ one splitter for each control input
+xsr2 r2 r2t r2c vref vss phase_splitter $ one splitter for each control input
+xsr1 r1 r1t r1c vref vss phase_splitter $ one splitter for each control input
+xsr0 r0 r0t r0c vref vss phase_splitter $ one splitter for each control input
+xsg8 g8 g8t g8c vref vss phase_splitter $ one splitter for each control input
+xsg7 g7 g7t g7c vref vss phase_splitter $ one splitter for each control input
+xsg6 g6 g6t g6c vref vss phase_splitter $ one splitter for each control input
+xsg5 g5 g5t g5c vref vss phase_splitter $ one splitter for each control input
+xsg4 g4 g4t g4c vref vss phase_splitter $ one splitter for each control input
+xsg3 g3 g3t g3c vref vss phase_splitter $ one splitter for each control input
+xsg2 g2 g2t g2c vref vss phase_splitter $ one splitter for each control input
+xsg1 g1 g1t g1c vref vss phase_splitter $ one splitter for each control input
+xsg0 g0 g0t g0c vref vss phase_splitter $ one splitter for each control input
 
 * Drive the vref halves from the complement
 * Widths scale with the half's load down to weight 16, below which the minimum serves.
 * From the logic pin, weight 256 reaches 50% after 0.30 ns at tt and 0.45 ns at
 * ss_1v08_m20, over the 0.3 ns budget at the slow corner.
-xdr8 r8c b256r vref vss bottom_driver wn=6u wp=12.5u pwn=1.05u pwp=4u $ weight 256, 0.56 pF half
-xdr7 r7c b128r vref vss bottom_driver wn=3u wp=6.25u pwn=0.53u pwp=2u $ weight 128
+xdr8 r8c b256r vref vss bottom_driver wn=6u wp=14u pwn=1.05u pwp=4u $ weight 256, 0.56 pF half
+xdr7 r7c b128r vref vss bottom_driver wn=3u wp=7u pwn=0.53u pwp=2u $ weight 128
 xdr6 r6c b64r vref vss bottom_driver wn=1.5u wp=3.25u pwn=0.3u pwp=1u $ weight 64
 xdr5 r5c b32r range_b range vref vss bottom_driver_tristate wn=1u wp=2.5u $ weight 32, three-state for the range tracking
 xdr4 r4c b16r vref vss bottom_driver wn=0.5u wp=1.1u pwn=0.3u pwp=1u $ weight 16
@@ -102,8 +108,8 @@ xdr1 r1c b2r vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u $ weight 2,
 xdr0 r0c b1r vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u $ weight 1, minimum
 
 * Drive the ground halves from the true output
-xdg8 g8t b256g vref vss bottom_driver wn=6u wp=12.5u pwn=1.05u pwp=4u $ weight 256, 0.56 pF half
-xdg7 g7t b128g vref vss bottom_driver wn=3u wp=6.25u pwn=0.53u pwp=2u $ weight 128
+xdg8 g8t b256g vref vss bottom_driver wn=6u wp=14u pwn=1.05u pwp=4u $ weight 256, 0.56 pF half
+xdg7 g7t b128g vref vss bottom_driver wn=3u wp=7u pwn=0.53u pwp=2u $ weight 128
 xdg6 g6t b64g vref vss bottom_driver wn=1.5u wp=3.25u pwn=0.3u pwp=1u $ weight 64
 xdg5 g5t b32g range_b range vref vss bottom_driver_tristate wn=1u wp=2.5u $ weight 32, three-state for the range tracking
 xdg4 g4t b16g vref vss bottom_driver wn=0.5u wp=1.1u pwn=0.3u pwp=1u $ weight 16

@@ -1,6 +1,6 @@
 * RANSCA converter top
-* Wire loads are estimates from the floorplan in the kit's cparasitic, which follows the
-* capacitance corner. Decoupling is cap_cmim.
+* Wire loads between the blocks are estimates from the floorplan in the kit's cparasitic,
+* which follows the capacitance corner. Decoupling is cap_cmim.
 
 * Converter
 .subckt ransca vinp vinn vref clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
@@ -56,9 +56,10 @@ xdecouplevref vref vss cap_cmim w=115u l=115u $ 20 pF, holds vref droop at a wei
 xdecouplevdd vdd vss cap_cmim w=115u l=115u $ 20 pF, local supply for the clock and driver edges
 
 * Top plates
-* switch, comparator input and array routing, about 15 fF a side beyond the devices
-xwiretopp topp vss cparasitic c=15f
-xwiretopn topn vss cparasitic c=15f
+* Routing from the array to the switch and the comparator, about 10 fF a side. The wiring
+* inside both drawn cells comes from their extraction.
+xwiretopp topp vss cparasitic c=10f
+xwiretopn topn vss cparasitic c=10f
 
 * Clock and control wires
 xwireclk clk_logic vss cparasitic c=10f

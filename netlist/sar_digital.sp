@@ -13,16 +13,16 @@ ainputs [%vd(clk vss) %vd(rst_n vss) %vd(comp_p vss) %vd(comp_n vss)]
 .model sar_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * Run the logic
-* Delay every output by 1.0 ns after its clock edge, the slow-corner budget
-* for clock buffer, clock tree, register and output path, so that the
-* co-simulated logic is never faster than the routed one.
+* Delay every output by logic_delay after its clock edge. The benches set 1.0 ns, the
+* slow-corner budget for clock buffer, clock tree, register and output path, so that
+* the co-simulated logic is never faster than the routed one.
 * $ROOT is replaced with the project root when signoff reads this file.
 alogic [clk_d rst_n_d comp_p_d comp_n_d]
 + [sample_d
 + dac_down8_d dac_down7_d dac_down6_d dac_down5_d dac_down4_d dac_down3_d dac_down2_d dac_down1_d dac_down0_d
 + dac_up8_d dac_up7_d dac_up6_d dac_up5_d dac_up4_d dac_up3_d dac_up2_d dac_up1_d dac_up0_d
 + code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d valid_d] sar_model
-.model sar_model d_cosim simulation="$ROOT/build/rtl/sar_cosim.so" delay=1.0n
+.model sar_model d_cosim simulation="$ROOT/build/rtl/sar_cosim.so" delay={logic_delay}
 
 * Drive the outputs
 aoutputs [sample_d

@@ -1,0 +1,96 @@
+#!/usr/bin/env tclsh
+# Sign-off of every configuration
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+# Configurations and their cores
+# The converter decks of signoff/ransca.toml are the longest runs, so that configuration
+# gets most of the eight cores. A core count above the machine's only shares them out.
+set configs {
+    ransca 5
+    comparator 1
+    bootstrap_switch 2
+}
+
+# Start every configuration
+# bash's time gives each call's wall time and the CPU time of all that it ran.
+set start [clock seconds]
+foreach {name cores} $configs {
+    set log build/signoff_$name.log
+    file mkdir build
+    set command "TIMEFORMAT='time_seconds %R %U %S'; { time signoff run signoff/$name.toml -j $cores; } > $log 2>&1"
+    puts "signoff: starting signoff/$name.toml on $cores cores, log in $log"
+    set pipe($name) [open |[list bash -c $command] r]
+    fconfigure $pipe($name) -blocking 0
+    set done($name) 0
+}
+
+# Wait, printing what is still running once a minute
+set next [expr {$start + 60}]
+while 1 {
+    set running {}
+    foreach {name cores} $configs {
+        if {$done($name)} {
+            continue
+        }
+        read $pipe($name)
+        if {[eof $pipe($name)]} {
+            fconfigure $pipe($name) -blocking 1
+            set status($name) [catch {close $pipe($name)}]
+            set done($name) 1
+            puts "signoff: signoff/$name.toml finished after [expr {[clock seconds] - $start}] s"
+        } else {
+            lappend running $name
+        }
+    }
+    if {[llength $running] == 0} {
+        break
+    }
+    if {[clock seconds] >= $next} {
+        puts "signoff: [expr {[clock seconds] - $start}] s, still running: [join $running {, }]"
+        set next [expr {[clock seconds] + 60}]
+    }
+    after 2000
+}
+
+# Print each log and its verdict
+set failed 0
+set total_cpu 0.0
+foreach {name cores} $configs {
+    set handle [open build/signoff_$name.log r]
+    set text [read $handle]
+    close $handle
+    set timing ""
+    regexp {time_seconds (\S+) (\S+) (\S+)} $text -> wall user system
+    set body [regsub {time_seconds [^\n]*\n?} $text ""]
+    puts "==== signoff/$name.toml"
+    puts [string trimright $body]
+    if {[info exists wall]} {
+        puts [format "signoff: signoff/%s.toml took %.0f s wall and %.0f CPU-seconds" $name $wall [expr {$user + $system}]]
+        set total_cpu [expr {$total_cpu + $user + $system}]
+        unset wall
+    }
+    if {$status($name)} {
+        set failed 1
+    }
+}
+puts [format "signoff: all configurations took %d s wall and %.0f CPU-seconds" [expr {[clock seconds] - $start}] $total_cpu]
+
+# List the CPU time of each bench
+if {[catch {exec tclsh scripts/ci_time.tcl >@ stdout 2>@ stderr} message]} {
+    puts "signoff: the CPU time list failed: $message"
+}
+
+# Repeat the verdicts last
+foreach {name cores} $configs {
+    set lines [split [string trim [exec tail -n 3 build/signoff_$name.log]] \n]
+    set verdict "no verdict"
+    foreach line $lines {
+        if {[string match SIGNOFF* $line]} {
+            set verdict $line
+        }
+    }
+    puts "signoff/$name.toml: $verdict"
+}
+exit $failed
