@@ -30,6 +30,7 @@ test: all test-scripts layout-rules signoff
 test-scripts:
 	tclsh tests/measure_test.tcl
 	tclsh tests/post_test.tcl
+	tclsh tests/place_test.tcl
 	$(PYTHON_EXE) tests/layout_rules_test.py
 
 # Run the three configurations together

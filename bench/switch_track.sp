@@ -47,13 +47,31 @@ xwiretopn topn 0 cparasitic c=15f
 * The 1 ns ceiling gave the same SFDR as a 0.2 ns one within 0.3 dB. A 2 ns ceiling
 * stopped with a timestep too small at a rising edge of sample (ss_1v32_m20).
 .options method=gear reltol=1e-4
-.tran 50p '257*frame+5n' 0 1n uic
+.param run_end='257*frame+5n'
+.csparam run_end={run_end}
+.tran 50p {run_end} 0 1n uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(sample_logic) v(topp) v(topn) v(vdd_pin)
+
+* Run with progress
+* Stop every microsecond of simulated time to print how far the run is.
+let mark = 1u
+stop when time > $&mark
 run
+let now = time[length(time) - 1]
+while now > mark
+  echo "progress: simulated $&now of $&run_end s"
+  delete all
+  let mark = mark + 1u
+  stop when time > $&mark
+  resume
+  let now = time[length(time) - 1]
+end
+delete all
+rusage time
 let sample_logic = v(sample_logic)
 let topp = v(topp)
 let topn = v(topn)

@@ -57,8 +57,8 @@ Every register changes on the falling edge of ``clk``, and the comparator decide
 ``clk`` is high. The top-plate switches are on in states 0 to 2. The DAC keeps the last
 conversion's levels in state 0 and returns to rest at the start of state 1, so that the
 top plates are near 0.5 V when the switches close. The switches open at the falling edge
-that starts state 3, and ``range``, a copy of ``sample`` delayed by 0.41 ns at tt and
-0.55 ns at ss_1v08_m20, then returns the weight-32 halves to rest. Decision i (1 to 10) is made in state i + 2 and
+that starts state 3, and ``range``, a copy of ``sample`` delayed by 0.43 ns at tt and
+0.58 ns at ss_1v08_m20, then returns the weight-32 halves to rest. Decision i (1 to 10) is made in state i + 2 and
 moves weight 2^(9-i) at the following falling edge. The code and ``valid`` appear at the
 falling edge that starts the next state 0.
 
@@ -66,12 +66,22 @@ The comparator clock is ``clk`` gated off by ``sample``. The logic's outputs are
 delayed by 1.0 ns after its clock edge in simulation, which is the slow-corner budget
 for clock buffer, clock tree, register and output. The plan gives the bottom-plate
 drivers 0.3 ns after that and the array 2.5 ns to settle to a quarter LSB. From the
-logic pin the weight-256 bottom plate reaches 50% after 0.30 ns at tt and 0.45 ns at
-ss_1v08_m20, so the drivers overrun their share at the slow corner, and the converter
-still converts there within the row.
+logic pin the weight-256 bottom plate reaches 50% after 0.40 ns (falling) and 0.43 ns
+(rising) at tt and after 0.56 and 0.59 ns at ss_1v08_m20, so the drivers overrun their
+share. The step is still within 0.017 LSB of its final value at the next comparison.
+With the logic delayed further the converter keeps its codes up to the delay that
+``runs/margin_ss_1v08_m20.txt`` records.
 
-The delays in this section come from short scratch decks of the clock buffer and of
-both arrays with their drivers (schematic), which are not part of the project.
+The phase splitters, pre-drivers and final stages of the drivers all run from vref, so
+the two moves of a weight (an NMOS fall on one side, a PMOS rise on the other) keep
+their timing at every supply. The top-plate common mode dips by at most 12.2 mV in the
+``drivers`` bench at tt and ss_1v08_m20, and 13.6 mV at the crossings. Two array units
+from each input to the other side's top plate cancel the differential part of the
+switches' 4.2 fF of input feedthrough.
+
+The delays and dips in this section come from ``make blocks`` (the ``drivers`` and
+``clock_buffer`` benches, comparator and switches extracted). The crossings are in
+``runs/crossings.txt``.
 
 Blocks
 ------
@@ -81,18 +91,20 @@ Blocks
 
    * - Block
      - Contents
-   * - ``bootstrap_switch``
-     - 40 um sg13_lv NMOS with a boosted gate, a 730 fF boost capacitor and a charge
-       PMOS whose bulk is on the boosted node
-   * - ``comparator``
-     - PMOS-input StrongARM (8 um by 0.3 um pair), isolating inverters, NOR SR latch,
-       output buffers
+   * - ``bootstrap_switch`` (drawn)
+     - 24 um sg13_lv NMOS with a boosted gate, in an isolated p-well whose bulk follows
+       the input while it tracks and is grounded while it holds, a 730 fF boost
+       capacitor, a charge PMOS whose bulk is on the boosted node and a cascoded gate
+       discharge
+   * - ``comparator`` (drawn)
+     - PMOS-input StrongARM (8 um by 0.3 um pair drawn as a common-centroid quad with
+       dummies), isolating inverters, NOR SR latch, output buffers
    * - ``cdac``
      - 1024 unit cap_cmim of 1.16 by 1.16 um (about 2.2 fF), each its own instance,
        written by ``netlist/cdac.tcl``
    * - ``dac_drivers``
-     - per half a phase splitter, a pre-driver and a final stage from vref, three-state
-       drivers and transmission gates for the weight-32 halves
+     - per half a phase splitter, a pre-driver and a final stage, all from vref,
+       three-state drivers and transmission gates for the weight-32 halves
    * - ``clock_buffer``
      - clock input buffer, comparator clock gate, ``sample`` driver and ``range`` delay
    * - ``sar_logic``
@@ -186,13 +198,44 @@ Device stress
 -------------
 
 The transistor testbenches turn on the kit's SWSOA checks and print ``soa_warnings``,
-the number of distinct device and limit pairs that the kit reported anywhere in the run.
-In steady operation the pairs are the VGB of each switch's main and bottom-input
-devices and the VDB and VDS of each gate-discharge cascode, 8 pairs for the two
-switches. The count also takes in the power-up from ``uic``, where the comparator's
-latch and buffers briefly exceed the limits in some runs (20 pairs in the track
-testbench at ss_1v08_m20, CI run at commit e10bebb). The main switch's
-gate-to-bulk voltage reaches vdd + vin (up to 2.3 V) while its channel is inverted,
-when the oxide sees only VGS and VGD of about 1.0 to 1.2 V. The gate-discharge cascode
-sees vdd + vin on its drain junction while the switch tracks. An isolated NMOS
-(``isolbox``) would remove both and has not been tried.
+the number of the kit's messages in the run. That count includes power-up from ``uic``
+and the values of rejected Newton iterations, so it is not a stress figure. The
+``bootstrap`` bench instead prints every device and terminal pair of the switch that
+passes the kit's 1.6 V lv limit after the first 5 ns, with its peak
+(``signoff sim signoff/ransca.toml bootstrap --corner C``, schematic, at tt,
+ss_1v08_m20 and ff_1v32_85). It prints none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Pair
+     - Landed design (kit message, tt)
+     - Now, worst of three corners
+     - Fix
+   * - ``xswitch``
+     - VGB
+     - 1.71 V
+     - below 1.45 V
+     - isolated p-well whose bulk follows the input while tracking
+   * - ``xbottom_input``
+     - VGB
+     - 1.64 V
+     - below 1.45 V
+     - same isolated well
+   * - ``xgate_cascode``
+     - VDB
+     - 1.64 V
+     - 1.57 V at ss_1v08_m20
+     - own isolated well with its bulk on its source
+   * - ``xgate_cascode``
+     - VDS
+     - 1.67 V for about 30 ps at each opening (ss_1v08_m20)
+     - 1.57 V at ss_1v08_m20
+     - cascode widened from 8 to 16 um
+
+The highest remaining peak of the switch is the VDS of ``xlate1_p``, 1.567 V at
+ff_1v32_85 during the supply ramp. The junctions of the isolated wells (p-well to deep
+n-well and deep n-well to substrate) are in neither the schematic nor the extracted
+netlist, because Magic does not extract the kit's isolation box. They load ``vin``, not
+the held top plate.

@@ -129,6 +129,32 @@ Wider devices made the comparator slower
    only late and until then adds capacitance. The cut uses 1 um by 0.2 um latch NMOS,
    0.3 um reset switches and 1 um NOR pull-downs, with which the 10 um tail paid off.
 
+Extracted offset of 27 mV in the first drawing
+   The first symmetric drawing gave +27 mV of systematic offset at ss_1v08_m20, and the
+   search ended at a bound at tt and ff_1v32_85. One regeneration node's gate strap ran
+   beside ``clk_b`` (1.6 fF against none) and carried 20% more wiring. The cross-coupled
+   pairs are now interdigitated ABAB and mirrored with the sense slots, and the paired
+   tracks are flanked by vdd.
+
+Extraction slowed the decision from 1.34 to 2.3 ns
+   About 13 fF of long gate straps and full-height jumpers sat on each regeneration
+   node. The sense inverters and resets moved beside the pairs and the regeneration
+   nodes took local tracks, which gave 2.2 ns at ss_1v08_m20.
+
+clk_b coupled unevenly onto the regeneration nodes
+   The extracted comparator still had 1.06 mV of offset at tt with no mismatch. The tail
+   and the clock inverter stood beside the regen_b slot and coupled 0.26 fF of clk_b onto
+   regen_b against 0.19 fF onto regen_a. Adding 0.07 fF to regen_a in a copy of the
+   extracted netlist turned the offset to -1.01 mV, so the offset moves by about 30 mV
+   for each femtofarad of imbalance. Both slots now stand at the right end of the cell.
+   The couplings are 0.191 and 0.179 fF, and the offset is -0.55 mV at tt, -0.33 mV at
+   ss_1v08_m20 and -0.70 mV at ff_1v32_85.
+
+Offset search step on the threshold
+   In one 30-sample run a search step landed within about 0.1 uV of a sample's offset,
+   the latch was still undecided at the end of the run, and the run failed. The bench now
+   takes an undecided step as the offset.
+
 Bootstrapped switch
 -------------------
 
@@ -153,9 +179,44 @@ Ron measurement divided by zero
 Track-mode SFDR near the limit
    A scratch track deck of two switches on 2.25 pF gave 65.7 to 68.3 dB over the three
    corners, against 65 dB. The third harmonic dominates and comes from the opening edge
-   (113 dB while still tracking), most likely body-effect charge injection. Discharge
-   widths from 1 to 8 um gave 64.3 to 67.0 dB at tt. An isolated NMOS with a switched
-   bulk is the next step and has not been tried.
+   (113 dB while still tracking). Discharge widths from 1 to 8 um gave 64.3 to 67.0 dB at
+   tt.
+
+Isolated well alone gained 0.4 dB
+   Putting the switch in an isolated p-well whose bulk follows the input moved the
+   switch-alone SFDR at tt from 65.9 to 66.3 dB. The held error had a cubic term of
+   about -8 mV/V^3 from the opening edge. A faster sample inverter (8 and 4 um for 2 and
+   1 um) opens the switch evenly across the input range, a wider discharge device (8 um)
+   and a smaller switch (24 um for 40 um) leave less charge at the edge, and the
+   switch-alone bench then gave 79.5 dB or more on the schematic at every corner and
+   crossing.
+
+Gate cascode saw 1.63 to 1.67 V of VDS at each opening
+   The discharge node fell before the gate did. The cascode is now 16 um wide, in its own
+   isolated well with its bulk on its source.
+
+Timestep too small at ss_1v32_m20
+   The switch-alone bench stopped at a sample rising edge with a 2 ns largest step. A
+   1 ns largest step runs, and against 0.2 ns it moved the SFDR by 0.1 dB or less.
+
+Deep n-well ring too narrow for DRC
+   The kit's deep n-well ring overlapped the deep n-well by 0.365 um against 0.62 um.
+   The layout script widens it to 0.8 um.
+
+Body shorted to gate in the first LVS
+   A via meant for a 1 um device's strip landed on its gate bar.
+
+Bulk fault not caught once the cascode widened
+   A fault that moved the charge PMOS alone into a vdd well gave 66.45 dB at the worst
+   corner after the cascode was widened. The planted fault ties the well that the charge
+   and connect PMOS share to vdd, a single slip in the drawing, and fails at ff_1v32_85.
+
+Input feedthrough of the drawn switch
+   The extracted switch couples 4.2 fF from vin to vout through its interleaved source
+   and drain wiring. In the extracted converter run at tt the staircase's return to zero
+   during the last step's conversion took 0.9 LSB from the weight-16 step, the last step
+   converted 2.1 LSB off, and the tone conversions 1.5 LSB. Two array units from each
+   input to the other side's top plate now cancel the differential part.
 
 SAR logic
 ---------

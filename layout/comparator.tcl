@@ -42,7 +42,10 @@ proc rect {layer x1 y1 x2 y2} {
 # lets fingers share diffusion, strips names the net on every source/drain column
 # from left to right ("-" for an inner node), and gates names every finger.
 # The slots either side of the cross-coupled pairs mirror each other with a and b
-# swapped, and so do the interdigitated pairs themselves.
+# swapped, and so do the interdigitated pairs themselves. The tail and the clock
+# inverter, which carry clk_b, stand at the right end, away from both regeneration
+# nodes. Beside the regen_b slot they coupled 0.06 fF more onto regen_b than onto
+# regen_a, which gave 1.06 mV of offset at tt.
 set slots {
     {{{buffer_np pmos 2 0.13 1 1 {outn vdd} {latch_p}}}
      {{buffer_nn nmos 1 0.13 1 1 {outn vss} {latch_p}}}}
@@ -66,16 +69,16 @@ set slots {
     {{{sense_bp pmos 0.5 0.13 1 1 {vdd sense_b_b} {regen_b}}}
      {{reset_regen_b nmos 0.3 0.13 1 1 {regen_b vss} {clk_b}}
       {sense_bn nmos 0.5 0.13 1 1 {vss sense_b_b} {regen_b}}}}
-    {{{tail pmos 2.5 0.13 4 1 {vdd tail vdd tail vdd} {clk_b clk_b clk_b clk_b}}}
-     {}}
-    {{{clock_p pmos 2 0.13 2 1 {vdd clk_b vdd} {clk clk}}}
-     {{clock_n nmos 1 0.13 2 1 {vss clk_b vss} {clk clk}}}}
     {{{drive_bp pmos 2 0.13 1 1 {vdd sense_b} {sense_b_b}}}
      {{drive_bn nmos 1 0.13 1 1 {vss sense_b} {sense_b_b}}}}
     {{{latch_np pmos 2 0.13 2 1 {vdd - latch_n} {sense_b latch_p}}}
      {{latch_nn nmos 1 0.13 2 1 {vss latch_n vss} {sense_b latch_p}}}}
     {{{buffer_pp pmos 2 0.13 1 1 {vdd outp} {latch_n}}}
      {{buffer_pn nmos 1 0.13 1 1 {vss outp} {latch_n}}}}
+    {{{tail pmos 2.5 0.13 4 1 {vdd tail vdd tail vdd} {clk_b clk_b clk_b clk_b}}}
+     {}}
+    {{{clock_p pmos 2 0.13 2 1 {vdd clk_b vdd} {clk clk}}}
+     {{clock_n nmos 1 0.13 2 1 {vss clk_b vss} {clk clk}}}}
 }
 
 # Track of each net

@@ -33,8 +33,12 @@ xkeep2p complement true vref vref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102
 * pre-driver, PMOS strong because a vdd-level input crosses vref/2 early when rising
 xpren pre in vss vss sg13_lv_nmos w=pwn l=0.13u as='pwn*0.34u' ad='pwn*0.34u' ps='2*(pwn+0.34u)' pd='2*(pwn+0.34u)' $ width set per weight by pwn
 xprep pre in vref vref sg13_lv_pmos w=pwp l=0.13u as='pwp*0.34u' ad='pwp*0.34u' ps='2*(pwp+0.34u)' pd='2*(pwp+0.34u)' $ width set per weight by pwp
-* final stage, PMOS about 2.3 times the NMOS so that a weight's P-side fall and
-* N-side rise cross together
+* final stage, PMOS about 2.7 times the NMOS for weights 256 and 128
+* The comparator's common-mode kickback reaches the top plates through bottom plates held
+* by PMOS to vref on one side and by NMOS to ground on the other, and the difference grows
+* with the code. PMOS of 16 and 8 um hold their plates as firmly as the NMOS hold theirs,
+* which kept the last decision of a full-scale step at tt. A weaker PMOS balanced the
+* common-mode dip a little better.
 xoutn out pre vss vss sg13_lv_nmos w=wn l=0.13u as='wn*0.34u' ad='wn*0.34u' ps='2*(wn+0.34u)' pd='2*(wn+0.34u)' $ width set per weight by wn
 xoutp out pre vref vref sg13_lv_pmos w=wp l=0.13u as='wp*0.34u' ad='wp*0.34u' ps='2*(wp+0.34u)' pd='2*(wp+0.34u)' $ width set per weight by wp
 .ends bottom_driver
@@ -95,10 +99,10 @@ xsg0 g0 g0t g0c vref vss phase_splitter $ one splitter for each control input
 
 * Drive the vref halves from the complement
 * Widths scale with the half's load down to weight 16, below which the minimum serves.
-* From the logic pin, weight 256 reaches 50% after 0.30 ns at tt and 0.45 ns at
-* ss_1v08_m20, over the 0.3 ns budget at the slow corner.
-xdr8 r8c b256r vref vss bottom_driver wn=6u wp=14u pwn=1.05u pwp=4u $ weight 256, 0.56 pF half
-xdr7 r7c b128r vref vss bottom_driver wn=3u wp=7u pwn=0.53u pwp=2u $ weight 128
+* From the logic pin, weight 256 reaches 50% after about 0.4 ns at tt and 0.6 ns at
+* ss_1v08_m20, over the 0.3 ns budget. The settling margin run measures what is left.
+xdr8 r8c b256r vref vss bottom_driver wn=6u wp=16u pwn=1.05u pwp=4.5u $ weight 256, 0.56 pF half
+xdr7 r7c b128r vref vss bottom_driver wn=3u wp=8u pwn=0.53u pwp=2.25u $ weight 128
 xdr6 r6c b64r vref vss bottom_driver wn=1.5u wp=3.25u pwn=0.3u pwp=1u $ weight 64
 xdr5 r5c b32r range_b range vref vss bottom_driver_tristate wn=1u wp=2.5u $ weight 32, three-state for the range tracking
 xdr4 r4c b16r vref vss bottom_driver wn=0.5u wp=1.1u pwn=0.3u pwp=1u $ weight 16
@@ -108,8 +112,8 @@ xdr1 r1c b2r vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u $ weight 2,
 xdr0 r0c b1r vref vss bottom_driver wn=0.3u wp=0.65u pwn=0.3u pwp=1u $ weight 1, minimum
 
 * Drive the ground halves from the true output
-xdg8 g8t b256g vref vss bottom_driver wn=6u wp=14u pwn=1.05u pwp=4u $ weight 256, 0.56 pF half
-xdg7 g7t b128g vref vss bottom_driver wn=3u wp=7u pwn=0.53u pwp=2u $ weight 128
+xdg8 g8t b256g vref vss bottom_driver wn=6u wp=16u pwn=1.05u pwp=4.5u $ weight 256, 0.56 pF half
+xdg7 g7t b128g vref vss bottom_driver wn=3u wp=8u pwn=0.53u pwp=2.25u $ weight 128
 xdg6 g6t b64g vref vss bottom_driver wn=1.5u wp=3.25u pwn=0.3u pwp=1u $ weight 64
 xdg5 g5t b32g range_b range vref vss bottom_driver_tristate wn=1u wp=2.5u $ weight 32, three-state for the range tracking
 xdg4 g4t b16g vref vss bottom_driver wn=0.5u wp=1.1u pwn=0.3u pwp=1u $ weight 16

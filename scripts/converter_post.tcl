@@ -127,7 +127,7 @@ for {set k 0} {$k < $conversions} {incr k} {
     set start [expr {$start + 50e-12}]
     set move [measure::excursion $times $common $start $stop]
     lappend moves $move
-    puts [format "conversion %2d: $kind, input %+.4f V, held %+.5f V, lsb %.4f mV, code %4d, error %.3f LSB, common mode %.2f mV" \
+    puts [format "conversion %2d: $kind, input %+.6f V, held %+.6f V, lsb %.5f mV, code %4d, error %.3f LSB, common mode %.2f mV" \
         $k $input $held [expr {1e3 * $first_step / 256.0}] $code $error [expr {1e3 * $move}]]
 }
 

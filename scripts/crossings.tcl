@@ -20,16 +20,22 @@ set checks {
     drivers settle_lsb max 0.25 {settling budget at the next comparison}
     drivers cm_high_mv max 20.0 {common-mode row}
     drivers cm_low_mv max 20.0 {common-mode row}
-    drivers superposition_lsb max 0.25 {array superposition}
+    drivers superposition_lsb max 0.25 {array superposition, with the residual feedthrough of a 1.8 V input step inside the conversion}
     clock_buffer gate_leak_mv max 100.0 {comparator clock stays off while sampling}
 }
 
 # Run every bench at every crossing
-runs::start crossings $config $benches [join $crossings ,] $out "-j 8"
-set failed [runs::wait crossings]
+# With the argument collect, the record is written again from the last run's folders.
+if {[lindex $argv 0] eq "collect"} {
+    puts "crossings: collecting the run in $out"
+    set failed 0
+} else {
+    runs::start crossings $config $benches [join $crossings ,] $out "-j 5"
+    set failed [runs::wait crossings]
+}
 
 # Collect the figures
-set lines [list "Block benches at the crossings of the specification's ranges, schematic netlists." \
+set lines [list "Block benches at the crossings of the specification's ranges, comparator and switch extracted." \
     "Written by scripts/crossings.tcl (make crossings) from signoff sim of bench/crossings.toml." ""]
 set misses {}
 foreach bench $benches {
@@ -67,14 +73,4 @@ foreach bench $benches {
     }
 }
 lappend lines ""
-if {[llength $misses] == 0} {
-    lappend lines "Every figure is within its bound at every crossing."
-} else {
-    foreach miss $misses {
-        lappend lines "miss: $miss"
-    }
-}
-lappend lines [format "CPU time of the whole run: %.0f s" [runs::cpu_seconds $out.log]]
-runs::write_record $record $lines
-puts [join $lines \n]
-exit $failed
+runs::finish $record $lines $misses "Every figure is within its bound at every crossing." $out.log $failed

@@ -5,6 +5,9 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import layout_rules  # noqa: E402
+
 WIDTH = 800
 MAXIMUM_HEIGHT = 1600
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -25,16 +28,11 @@ def main(arguments):
     print(f"layout_plot: reading {source}", flush=True)
 
     # Check the input before the view opens it
-    if not os.path.isfile(source):
-        return fail(f"no GDS file at {source}")
-    layout = db.Layout()
+    # The rule script's reader refuses a missing, unreadable or empty layout.
     try:
-        layout.read(source)
-    except RuntimeError as error:
-        return fail(f"cannot read {source}: {str(error).splitlines()[0]}")
-    tops = list(layout.top_cells())
-    if not tops:
-        return fail(f"{source} holds no top cell")
+        layout, tops = layout_rules.read_layout(source)
+    except layout_rules.InputError as error:
+        return fail(str(error))
     top = max(tops, key=lambda cell: cell.dbbox().area())
     box = top.dbbox()
     if box.empty() or box.width() <= 0 or box.height() <= 0:

@@ -39,6 +39,7 @@ for {set k 1} {$k <= $samples} {incr k} {
     if {[catch {runs::figures $post} figures]} {
         puts "mc: sample $k gave no figures: $figures"
         lappend lines [format "%-8s no figures (%s)" $k $post]
+        lappend misses "sample $k gave no figures"
         set failed 1
         continue
     }
@@ -50,6 +51,7 @@ for {set k 1} {$k <= $samples} {incr k} {
             lappend worst($name) $value
         } else {
             append row [format " %15s" missing]
+            lappend misses "sample $k printed no $name"
             set failed 1
         }
     }
@@ -68,14 +70,4 @@ foreach name $names {
         lappend lines [format "worst %-15s %.4f" $name [tcl::mathfunc::max {*}$worst($name)]]
     }
 }
-if {[llength $misses] == 0 && !$failed} {
-    lappend lines "Every sample meets the 1 LSB code and tone limits and the 20 mV common-mode limit."
-} else {
-    foreach miss $misses {
-        lappend lines "miss: $miss"
-    }
-}
-lappend lines [format "CPU time of the whole run: %.0f s" [runs::cpu_seconds $out.log]]
-runs::write_record $record $lines
-puts [join $lines \n]
-exit $failed
+runs::finish $record $lines $misses "Every sample meets the 1 LSB code and tone limits and the 20 mV common-mode limit." $out.log $failed

@@ -148,3 +148,19 @@ proc runs::bench_config {path benches} {
     close $handle
     return $path
 }
+
+# Close a record with its misses and CPU time
+# Writes the record, prints it and exits with failed.
+proc runs::finish {record lines misses met_text cpu_log failed} {
+    if {[llength $misses] == 0} {
+        lappend lines $met_text
+    } else {
+        foreach miss $misses {
+            lappend lines "miss: $miss"
+        }
+    }
+    lappend lines [format "CPU time of the whole run: %.0f s" [runs::cpu_seconds $cpu_log]]
+    runs::write_record $record $lines
+    puts [join $lines \n]
+    exit $failed
+}

@@ -31,62 +31,71 @@ stretches the range to about 2.09 Vpp.
 
 ## Results
 
-Every figure is from the schematic netlists with estimated wire loads (the kit's
-`cparasitic`), simulated in ngspice with the SAR logic co-simulated through d_cosim.
-Nothing is drawn or extracted yet, and the model does not exist yet.
+The comparator and the two bootstrapped switches are drawn. Every bench of the whole
+converter simulates them as extracted from their layouts (C only), with the other blocks
+as schematic netlists with estimated wire loads (the kit's `cparasitic`), in ngspice with
+the SAR logic co-simulated through d_cosim. The model does not exist yet. Each figure
+says which run made it: "CI" is `make test` on a clean clone of this commit.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| `conversion_typical`, code error on 16 DC steps | at most 1 LSB | 0.976 LSB | tt | CI |
-| `conversion`, code error on 16 DC steps | at most 1 LSB | 0.976 LSB (0.479 at ss, 0.732 at ff) | all three | CI |
-| `dac_cm`, top-plate common-mode move | at most 20 mV | 17.1 mV (13.0 at tt, 16.8 at ff) | all three | CI |
-| `power`, transistor blocks and reference charge | at most 250 uW | 66.4 uW | tt | CI |
-| `track_sfdr`, held top plate, 4.336 MHz, 2.0 Vpp | at least 65 dB | 68.4 dB (71.6 at tt, 74.7 at ff) | all three | CI |
-| `comparator_decision`, worst of 30 samples | at most 3.0 ns | 1.468 ns | ss_1v08_m20 | CI |
-| `comparator_offset`, sigma of 30 samples | at most 5 mV (stretch 3 mV) | 2.14 mV | ss_1v08_m20 | CI |
-| Tone on the whole converter, 64 points at bin 27 | no code at 0 or 1023 | codes 26 to 997, SNDR 63.7 dB, SFDR 69.7 dB | tt | `make sim CORNER=tt` |
-| CPU time of one converter deck | | 1348 s | tt | `make sim CORNER=tt` |
-
-"CI" is the run of `make test` on a clean clone at commit e10bebb. The comparator rows
-are specified on the extracted layout and are met here on the schematic only, because
-nothing is drawn yet. The `make sim` record in `runs/sim_tt.txt` was made before the
-final PMOS of weights 256 and 128 was trimmed from 13 and 6.5 um to 12.5 and 6.25 um.
-At tt the code error is 0.976 LSB at the two outermost steps (plus and minus 0.938 V),
-where the converter is about 0.48 LSB off. Before that trim it was 0.025 LSB. The row is
-met, with little margin, and the cause is still open (see `doc/failures.rst`).
+@@RESULTS@@
 
 Rows not yet met, parts not yet built and the planted faults still to come are listed in
 `signoff/pending`, which CI prints.
 
+### Drawn cells
+
+| Cell | Size | Area | DRC | LVS | Wiring from extraction |
+|---|---|---|---|---|---|
+| `comparator` | 35.7 by 15.4 um | 550.2 um² | 0 errors | match | 89.5 fF |
+| `bootstrap_switch` (placed twice) | 110 by 26 um | 2915.8 um² | 0 errors | match | @@SWITCH_WIRING@@ |
+
+The layouts are drawn by `layout/comparator.tcl` and `layout/bootstrap_switch.tcl`
+(Magic Tcl, the kit's device generators) and pictured in `doc/`. The project's own rule
+script (`scripts/layout_rules.py`) finds no LU.b or wide-metal spacing violation in
+either cell.
+
 ## Use
 
-You need the machine's tools on PATH: ngspice 45 with XSPICE d_cosim, Verilator,
-Tcl with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
+You need the machine's tools on PATH: ngspice 45 with XSPICE d_cosim, Verilator, Magic,
+netgen, KLayout with its Python module (`$PYTHON_EXE`, by default
+`/opt/eda/bin/python3`), Tcl with tcllib, GNU make, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`.
 
 `signoff` is the project's sign-off tool, and the project needs it. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed stands in `signoff/pending`.
+failed stands in `signoff/pending`. `make signoff` runs the three configurations
+(`signoff/ransca.toml`, `signoff/comparator.toml`, `signoff/bootstrap_switch.toml`)
+together and repeats each one's verdict at the end.
 
-| Command | What it does |
-|---|---|
-| `make sim CORNER=tt` | Converts the 16 DC steps and a 64-sample coherent 2.0 Vpp tone at bin 27 on the whole transistor-level converter, and writes SNDR, SFDR, clipped codes and CPU time to `runs/sim_tt.txt` |
-| `make test` | Builds everything from source, runs the measurement script tests, then `signoff run signoff/ransca.toml` |
-| `make cosim` | Builds the d_cosim library of the SAR logic with `ngspice vlnggen` |
-| `make netlist` | Rewrites the generated files into `build/` for signoff's rebuilt check |
-| `signoff sim signoff/ransca.toml bootstrap --corner tt` | Prints the sampling switch's on-resistance and its variation. `signoff run` skips this testbench, because no row uses it |
+| Command | What it does | Time on 8 cores |
+|---|---|---|
+| `make test` | Builds everything from source, draws both cells, runs the script tests and the layout rule script, then signs off all three configurations | @@CI_TIME@@ |
+| `make sim CORNER=tt` | Converts the DC steps and a 64-sample coherent 2.0 Vpp tone at bin 27 on the whole converter, and writes SNDR, SFDR, clipped codes and CPU time to `runs/sim_CORNER.txt` | 87 min for the landed schematic design |
+| `make mc CORNER=ss_1v08_m20` | Runs the converter bench on 8 fixed-seed mismatch samples and writes `runs/mc_CORNER.txt` | @@MC_TIME@@ |
+| `make margin CORNER=ss_1v08_m20` | Delays the co-simulated logic from 1.0 to 2.0 ns in 0.25 ns steps and writes `runs/margin_CORNER.txt` | @@MARGIN_TIME@@ |
+| `make crossings` | Runs the comparator, switch-alone track, driver and clock-buffer benches at the five crossings and writes `runs/crossings.txt` | 13 min, shared with other runs |
+| `make blocks CORNER=tt` | Runs the driver and clock-buffer benches at one corner | 7 min |
+| `make layout` | Draws both cells into `build/layout/` | under 10 s |
+| `make extract` | Extracts both cells into `build/extracted/` | about 1 min |
+| `make plots` | Draws the pictures of both cells in `doc/` | under 10 s |
+| `make cosim` | Builds the d_cosim library of the SAR logic with `ngspice vlnggen` | under 1 min |
+| `make netlist` | Rewrites the generated files into `build/` for signoff's rebuilt check | under 1 s |
+| `signoff sim signoff/ransca.toml bootstrap --corner tt` | Prints the sampling switch's on-resistance, its variation and every terminal pair over 1.6 V. `signoff run` skips this testbench, because no row uses it | about 1 min |
 
-`CORNER` takes `tt`, `ss_1v08_m20` or `ff_1v32_85`. CI runs `.ci/run`, which calls
-`make test`.
+`CORNER` takes `tt`, `ss_1v08_m20` or `ff_1v32_85`. The long targets print their
+progress once a minute, for a simulation the simulated time reached against the run's
+end. CI runs `.ci/run`, which calls `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | One block a file, hand-written SPICE. `cdac.sp` is written by `cdac.tcl`. |
+| `layout/` | Magic Tcl scripts that draw the comparator and the bootstrapped switch |
 | `rtl/` | The SAR logic and its d_cosim wrapper |
-| `bench/` | ngspice testbenches |
+| `bench/` | ngspice testbenches, and `crossings.toml` for the block benches at the crossings |
 | `scripts/` | Measurement scripts (Tcl) and their drivers |
-| `tests/` | Script tests and test inputs in `tests/cases/` |
+| `tests/` | Script tests, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review and design failures |
-| `runs/` | Recorded runs of `make sim` |
+| `runs/` | Recorded runs of the make targets and the CPU time of CI |
