@@ -177,3 +177,9 @@ was eased.
      - minor
      - Both include ``bench/converter_core.sp``.
      - ``converter`` bench in CI, ``make sim``.
+
+The second review also noted that the kit's Liberty puts the clock-to-output path of the
+logic at 0.91 to 1.06 ns, which straddles the 1.0 ns that the co-simulated logic
+assumes. The flow's SDC bounds that path at 1.0 ns at the slow corner, so a slower routed
+logic fails ``flow_setup``, and ``make margin`` shows how much later the logic may
+answer before a code changes. The flow is not built yet.

@@ -33,13 +33,26 @@ Common-mode blip of 30 to 40 mV at the weight-256 step
    17.1 and 16.8 mV at tt, ss_1v08_m20 and ff_1v32_85.
 
 Outermost DC steps about 0.48 LSB off at tt
-   In the same CI run the steps at plus and minus 0.938 V converted one code toward mid
-   scale (56 and 967 for positions 55.5 and 968.5), 0.976 LSB in the code-error metric
-   against a limit of 1. Before the driver trim they gave 0.025 LSB, and the steps
-   between gave 0.025 LSB or less in both runs. At ss_1v08_m20 the error grows evenly
-   with the input up to 0.48 LSB, which points to a gain error between the first DAC
-   step, from which the own LSB is taken, and the remaining steps. The row is met, the
-   cause has not been found, and nothing has been changed for it yet.
+   In the CI run at commit e10bebb the steps at plus and minus 0.938 V converted one code
+   toward mid scale, 0.976 LSB in the code-error metric against a limit of 1. The first
+   suspect was a weight-256 step not settled when it is read, which would shorten the own
+   LSB. The ``drivers`` bench showed that step within 0.012 LSB of its final value at the
+   next comparison at tt and 0.010 LSB at ss_1v08_m20, so settling is not the cause.
+   Reading the top plates before every decision of the failing conversion showed that
+   every decision but one matched the sign of its residue. Decision 7 saw +0.48 LSB after
+   a decision of 0 and gave 0 again, and the mirror step saw -0.47 LSB after a 1 and gave
+   1. A two-conversion deck of the landed netlists repeated the miss, and swapping in one
+   block at a time isolated the drivers. With vref-level splitters and stronger final
+   PMOS the same residue, read 20 ps before the same edge, resolved correctly, while the
+   comparator bench showed no memory (0.012 mV with a 14 mV preset of either sign). The
+   comparator's common-mode kickback at the start of evaluation reaches the top plates
+   through bottom plates held by PMOS to vref on one side and by NMOS to ground on the
+   other. Unequal hold strength turns it into a differential dip of up to 0.34 LSB that
+   grows with the code, so it looks like memory and like a gain error. The trim of the
+   weight-256 and 128 PMOS from 13 to 12.5 um made the dip deeper, and the levels sat
+   0.46 LSB from a transition, so the trim tipped them over. The final PMOS of weights 256
+   and 128 are now 16 and 8 um, and the failing step of the extracted converter at tt
+   went from 1.024 to 0.027 LSB.
 
 Driver delay over its budget at the slow corner
    A scratch deck of both arrays and drivers measured 0.30 ns at tt and 0.45 ns at
