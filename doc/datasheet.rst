@@ -69,8 +69,9 @@ drivers 0.3 ns after that and the array 2.5 ns to settle to a quarter LSB. From 
 logic pin the weight-256 bottom plate reaches 50% after 0.40 ns (falling) and 0.43 ns
 (rising) at tt and after 0.56 and 0.59 ns at ss_1v08_m20, so the drivers overrun their
 share. The step is still within 0.017 LSB of its final value at the next comparison.
-With the logic delayed further the converter keeps its codes up to the delay that
-``runs/margin_ss_1v08_m20.txt`` records.
+With the logic delayed further at ss_1v08_m20 the extracted converter keeps every DC
+code up to 2.0 ns, the last step of ``make margin``, so the settling share holds at
+least 1.0 ns of margin (``runs/margin_ss_1v08_m20.txt``).
 
 The phase splitters, pre-drivers and final stages of the drivers all run from vref, so
 the two moves of a weight (an NMOS fall on one side, a PMOS rise on the other) keep

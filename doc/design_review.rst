@@ -143,18 +143,25 @@ was eased.
        bottom plates held by PMOS to vref and by NMOS to ground, so a differential dip
        grew with the code. The drivers' final PMOS are stronger and the splitters run from
        vref.
-     - ``conversion`` rows, aimed at 0.5 LSB or less at every corner.
+     - ``conversion`` rows on the extracted core in CI: 0.018 LSB at tt, 0.686 at
+       ss_1v08_m20 and 0.772 at ff_1v32_85. The aim of 0.5 LSB holds at tt only, and
+       ``code_error_aim`` in ``signoff/pending`` keeps it open.
    * - D2
      - ``dac_cm`` had 3 mV of margin at ss_1v08_m20 and ff_1v32_85, and the dip moved by
        42 mV with the supply.
      - serious
      - Vref-level phase splitters, so the two moves of a weight no longer depend on vdd.
-     - ``dac_cm`` row, ``make mc`` and the ``drivers`` bench at the crossings.
+     - ``dac_cm`` row on the extracted core in CI: 13.2 mV at tt, 10.9 at ss_1v08_m20
+       and 16.3 at ff_1v32_85, and at most 15.3 mV over the samples of ``make mc``. The
+       aim of 15 mV is missed at ff_1v32_85, and ``dac_cm_aim`` in ``signoff/pending``
+       keeps it open.
    * - D3
      - The weight-256 driver took 0.45 ns at ss_1v08_m20 against a 0.3 ns share.
      - minor
      - The margin that matters is measured on the whole converter with a later logic.
-     - ``make margin CORNER=ss_1v08_m20``, record in ``runs/``.
+     - ``make margin CORNER=ss_1v08_m20`` (``runs/margin_ss_1v08_m20.txt``, extracted
+       core). Every DC code stays as at 1.0 ns and both rows hold up to 2.0 ns, the last
+       step, so the margin is at least 1.0 ns.
    * - D4
      - Track SFDR of the switch alone near the row (R13).
      - serious

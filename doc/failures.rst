@@ -124,6 +124,12 @@ A swept parameter needs its own deck
    a later ``.param`` of the same name wins over an earlier one. The settling-margin run
    therefore writes one copy of the converter deck for each logic delay.
 
+Settling-margin run counted the tone's codes
+   The first settling-margin record at ss_1v08_m20 found 4 of 20 codes changed already
+   at a logic delay of 1.25 ns. All four were the tone's conversions. The logic also
+   moves the sampling instant, so the tone samples another input at each delay. The run
+   now compares the 16 DC codes only, and the tone row judges the tone conversions.
+
 Comparator
 ----------
 

@@ -4,11 +4,12 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root scripts runs.tcl]
-if {$argc != 1} {
-    puts stderr "usage: tclsh scripts/margin.tcl CORNER"
+if {$argc < 1 || $argc > 2 || ($argc == 2 && [lindex $argv 1] ne "report")} {
+    puts stderr "usage: tclsh scripts/margin.tcl CORNER ?report?"
     exit 2
 }
 set corner [lindex $argv 0]
+set report_only [expr {$argc == 2}]
 set out build/margin/$corner
 set record runs/margin_$corner.txt
 
@@ -38,15 +39,23 @@ foreach delay $delays {
 set config [runs::bench_config [file join $out margin.toml] $specs]
 
 # Run the converter at each delay
-runs::start margin $config $benches $corner $out/run "-j [llength $delays]"
-set failed [runs::wait margin]
+# With report the runs already in the folder are read again and nothing is simulated.
+if {$report_only} {
+    puts "margin: reading the runs in $out/run again"
+    set failed 0
+} else {
+    runs::start margin $config $benches $corner $out/run "-j [llength $delays]"
+    set failed [runs::wait margin]
+}
 
 # Read each run's codes and figures
+# Only the DC steps are compared. The tone's sample instants follow the logic, so its
+# inputs and codes move with the delay, and the tone row judges them instead.
 proc read_run {out corner delay} {
     set post [file join $out run spec converter_[string map {. p} $delay] $corner post.log]
     set codes {}
     foreach line [split [runs::read_file $post] \n] {
-        if {[regexp {^conversion +(\d+):.* code +(\d+),} $line -> index code]} {
+        if {[regexp {^conversion +(\d+): step,.* code +(\d+),} $line -> index code]} {
             lappend codes $code
         }
     }
@@ -78,7 +87,7 @@ foreach delay $delays {
     }
     set code_error [dict get $figures code_error_lsb]
     set tone_error [expr {[dict exists $figures tone_error_lsb] ? [dict get $figures tone_error_lsb] : "missing"}]
-    lappend lines [format "%.2f ns: code_error_lsb %.4f, tone_error_lsb %s, %d of %d codes differ from the 1.0 ns run" \
+    lappend lines [format "%.2f ns: code_error_lsb %.4f, tone_error_lsb %s, %d of %d DC codes differ from the 1.0 ns run" \
         $delay $code_error $tone_error $changed [llength $codes]]
     if {!$broken && $changed == 0} {
         set largest_same $delay
@@ -90,10 +99,11 @@ foreach delay $delays {
     }
 }
 lappend lines ""
-lappend lines "Largest delay with every code as at 1.0 ns: $largest_same ns"
+lappend lines "Largest delay with every DC code as at 1.0 ns: $largest_same ns"
 lappend lines "Largest delay that still meets the 1 LSB code and tone rows: $largest_row ns"
 if {$largest_row ne ""} {
-    lappend lines [format "Margin over the 1.0 ns that the benches assume: %.2f ns" [expr {$largest_row - 1.0}]]
+    set bound [expr {$largest_row == [lindex $delays end] ? "at least " : ""}]
+    lappend lines [format "Margin over the 1.0 ns that the benches assume: %s%.2f ns" $bound [expr {$largest_row - 1.0}]]
 }
 lappend lines [format "CPU time of the whole run: %.0f s" [runs::cpu_seconds $out/run.log]]
 runs::write_record $record $lines
