@@ -152,9 +152,10 @@ was eased.
      - serious
      - Vref-level phase splitters, so the two moves of a weight no longer depend on vdd.
      - ``dac_cm`` row on the extracted core in CI: 13.2 mV at tt, 10.9 at ss_1v08_m20
-       and 16.3 at ff_1v32_85, and at most 15.3 mV over the samples of ``make mc``. The
-       aim of 15 mV is missed at ff_1v32_85, and ``dac_cm_aim`` in ``signoff/pending``
-       keeps it open.
+       and 16.3 at ff_1v32_85. In ``make mc CORNER=ss_1v08_m20`` seven samples stay
+       within 15.3 mV and sample 8 reaches 21.8 mV, over the 20 mV row. The aim of 15 mV
+       is missed at ff_1v32_85 and in samples 4 and 8, and ``dac_cm_aim`` and
+       ``mc_ss_1v08_m20`` in ``signoff/pending`` keep both open.
    * - D3
      - The weight-256 driver took 0.45 ns at ss_1v08_m20 against a 0.3 ns share.
      - minor
