@@ -58,25 +58,28 @@ Every register changes on the falling edge of ``clk``, and the comparator decide
 conversion's levels in state 0 and returns to rest at the start of state 1, so that the
 top plates are near 0.5 V when the switches close. The switches open at the falling edge
 that starts state 3, and ``range``, a copy of ``sample`` delayed by 0.43 ns at tt and
-0.58 ns at ss_1v08_m20, then returns the weight-32 halves to rest. Decision i (1 to 10) is made in state i + 2 and
-moves weight 2^(9-i) at the following falling edge. The code and ``valid`` appear at the
+0.58 ns at ss_1v08_m20, then returns the weight-32 halves to rest. Decision i (1 to 10)
+is made in state i + 2 and moves weight 2^(9-i) at the following falling edge. The code and ``valid`` appear at the
 falling edge that starts the next state 0.
 
 The comparator clock is ``clk`` gated off by ``sample``. The logic's outputs are
 delayed by 1.0 ns after its clock edge in simulation, which is the slow-corner budget
 for clock buffer, clock tree, register and output. The plan gives the bottom-plate
 drivers 0.3 ns after that and the array 2.5 ns to settle to a quarter LSB. From the
-logic pin the weight-256 bottom plate reaches 50% after 0.40 ns (falling) and 0.43 ns
-(rising) at tt and after 0.56 and 0.59 ns at ss_1v08_m20, so the drivers overrun their
-share. The step is still within 0.017 LSB of its final value at the next comparison.
+logic pin the weight-256 bottom plate reaches 50% after 0.44 ns, falling and rising, at
+tt and after 0.61 ns (falling) and 0.60 ns (rising) at ss_1v08_m20, so the drivers
+overrun their share. The step is still within 0.017 LSB of its final value at the next
+comparison at tt and ss_1v08_m20, and within 0.069 LSB at ff_1v32_85.
 With the logic delayed further at ss_1v08_m20 the extracted converter keeps every DC
 code up to 2.0 ns, the last step of ``make margin``, so the settling share holds at
 least 1.0 ns of margin (``runs/margin_ss_1v08_m20.txt``).
 
 The phase splitters, pre-drivers and final stages of the drivers all run from vref, so
 the two moves of a weight (an NMOS fall on one side, a PMOS rise on the other) keep
-their timing at every supply. The top-plate common mode dips by at most 12.2 mV in the
-``drivers`` bench at tt and ss_1v08_m20, and 13.6 mV at the crossings. Two array units
+their timing at every supply. The pre-drivers of the vref halves of weights 256 and 128
+have a weak PMOS, which holds the NMOS fall back by about 30 ps so that it meets the PMOS
+rise. The top-plate common mode then moves by at most 7.6 mV in the ``drivers`` bench at
+tt and ss_1v08_m20, 10.8 mV at ff_1v32_85 and 10.3 mV at the crossings. Two array units
 from each input to the other side's top plate cancel the differential part of the
 switches' 4.2 fF of input feedthrough.
 
@@ -122,7 +125,78 @@ which runs ``signoff run`` on all three configurations. The ``sndr``,
 ``model_agreement``, logic and flow rows need the model, the logic bench and the flow,
 which do not exist yet. They stand in ``signoff/pending``.
 
-@@DATASHEET_RESULTS@@
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_1v08_m20
+     - ff_1v32_85
+     - Netlist
+   * - ``conversion_typical``, code error on 16 DC steps
+     - 1 LSB at tt
+     - 0.018 LSB
+     -
+     -
+     - extracted core
+   * - ``conversion``, code error on 16 DC steps
+     - 1 LSB
+     - 0.018 LSB
+     - 0.686 LSB
+     - 0.772 LSB
+     - extracted core
+   * - ``tone_conversion``, code error on 4 tone conversions
+     - 1 LSB
+     - 0.548 LSB
+     - 0.673 LSB
+     - 0.770 LSB
+     - extracted core
+   * - ``dac_cm``, top-plate common mode
+     - 20 mV
+     - 13.2 mV
+     - 10.9 mV
+     - 16.3 mV
+     - extracted core
+   * - ``power``, transistor blocks and reference charge
+     - 250 uW at tt
+     - 80.1 uW
+     - 70.7 uW
+     - 94.2 uW
+     - extracted core
+   * - ``track_sfdr``, whole converter tracking
+     - 65 dB
+     - 94.9 dB
+     - 78.3 dB
+     - 89.4 dB
+     - extracted core
+   * - ``track_sfdr``, both switches alone
+     - 65 dB
+     - 98.4 dB
+     - 89.2 dB
+     - 89.5 dB
+     - extracted switch
+   * - ``comparator_decision``, worst of 30 samples
+     - 3.0 ns at ss_1v08_m20
+     -
+     - 2.231 ns
+     -
+     - extracted comparator
+   * - ``comparator_offset``, sigma of 30 samples
+     - 5 mV at ss_1v08_m20 (stretch 3 mV)
+     -
+     - 1.934 mV
+     -
+     - extracted comparator
+
+Power is a row at tt only. The other two corners are shown for reference.
+
+The comparator rows are stated at ss_1v08_m20, where they hold. The same 30-sample run of
+the extracted comparator gives an offset sigma of 3.01 mV at tt and 5.54 mV at
+ff_1v32_85, with the worst decision at 0.94 and 0.60 ns (``signoff sim
+signoff/comparator.toml comparator --corner tt``, and ``--corner ff_1v32_85``). These two
+runs are not kept in ``runs/``. At the fast, hot corner the offset sigma is above the
+5 mV that the row allows at ss_1v08_m20.
 
 The power row leaves out the logic, which runs as d_cosim and draws no supply current in
 simulation. The flow's power report for the logic at 130 MHz does not exist yet. The
@@ -131,7 +205,74 @@ design review estimated 170 to 240 uW for it, which would bring the total above 
 Mismatch and settling margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-@@DATASHEET_MC@@
+``make mc CORNER=ss_1v08_m20`` runs the converter bench on the extracted core at
+ss_1v08_m20 with 8 fixed-seed mismatch samples of the kit's statistical models. The
+record is ``runs/mc_ss_1v08_m20.txt``. Without mismatch the same bench gives 0.686 LSB of
+code error, 0.686 LSB of tone error, 7.9 mV of common-mode error and 70.6 uW (CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Code error (LSB)
+     - Tone error (LSB)
+     - Common mode (mV)
+     - Power (uW)
+   * - 1
+     - 0.533
+     - 0.547
+     - 8.1
+     - 70.6
+   * - 2
+     - 2.835
+     - 2.780
+     - 8.8
+     - 70.4
+   * - 3
+     - 0.904
+     - 0.777
+     - 18.3
+     - 70.6
+   * - 4
+     - 1.678
+     - 1.335
+     - 8.3
+     - 70.6
+   * - 5
+     - 0.969
+     - 0.440
+     - 9.6
+     - 70.4
+   * - 6
+     - 0.782
+     - 0.617
+     - 10.0
+     - 70.6
+   * - 7
+     - 0.910
+     - 0.714
+     - 14.8
+     - 70.5
+   * - 8
+     - 1.777
+     - 1.453
+     - 12.7
+     - 70.5
+
+Samples 2, 4 and 8 miss the code and tone rows, and ``mc_ss_1v08_m20`` in
+``signoff/pending`` keeps them open. Every sample keeps the common mode within the 20 mV
+row. Sample 3 reaches 18.3 mV, over the aim of 15 mV, at the weight-256 step, where the
+common mode rises in that sample, so the PMOS rise leads. The code and tone rows judge
+each code against the ideal transfer with no allowance for offset, and one LSB is about
+2 mV at the top plates. Sample 2 converts 1.9 to 2.8 LSB off at every step, always in the
+same direction. That pattern points to the comparator's untrimmed offset, whose sigma is
+1.93 mV at this corner, but it is read from the codes and no run has isolated it.
+
+``make margin CORNER=ss_1v08_m20`` delays the co-simulated logic from 1.0 to 2.0 ns in
+0.25 ns steps on the same core without mismatch. All 16 DC codes stay as at 1.0 ns, and
+the code and tone rows hold at every step, so the settling share keeps at least 1.0 ns of
+margin (``runs/margin_ss_1v08_m20.txt``). The tone's codes move by a few tenths of an LSB
+between steps, because the delay also moves the instant at which the switches open.
 
 Tone
 ~~~~

@@ -150,19 +150,22 @@ was eased.
      - ``dac_cm`` had 3 mV of margin at ss_1v08_m20 and ff_1v32_85, and the dip moved by
        42 mV with the supply.
      - serious
-     - Vref-level phase splitters, so the two moves of a weight no longer depend on vdd.
-     - ``dac_cm`` row on the extracted core in CI: 13.2 mV at tt, 10.9 at ss_1v08_m20
-       and 16.3 at ff_1v32_85. In ``make mc CORNER=ss_1v08_m20`` seven samples stay
-       within 15.3 mV and sample 8 reaches 21.8 mV, over the 20 mV row. The aim of 15 mV
-       is missed at ff_1v32_85 and in samples 4 and 8, and ``dac_cm_aim`` and
-       ``mc_ss_1v08_m20`` in ``signoff/pending`` keep both open.
+     - Vref-level phase splitters, so the two moves of a weight no longer depend on vdd,
+       and weaker pre-driver PMOS on the vref halves of weights 256 and 128, so that the
+       NMOS fall on one side meets the PMOS rise on the other.
+     - ``dac_cm`` row on the extracted core in CI: 7.8 mV at tt, 7.9 at ss_1v08_m20 and
+       10.9 at ff_1v32_85. In ``make mc CORNER=ss_1v08_m20`` every sample stays within
+       the 20 mV row, and sample 3 reaches 18.3 mV, over the aim of 15 mV.
+       ``dac_cm_aim`` in ``signoff/pending`` keeps that sample open.
    * - D3
      - The weight-256 driver took 0.45 ns at ss_1v08_m20 against a 0.3 ns share.
      - minor
      - The margin that matters is measured on the whole converter with a later logic.
      - ``make margin CORNER=ss_1v08_m20`` (``runs/margin_ss_1v08_m20.txt``, extracted
        core). Every DC code stays as at 1.0 ns and both rows hold up to 2.0 ns, the last
-       step, so the margin is at least 1.0 ns.
+       step, so the margin is at least 1.0 ns. The weight-256 driver takes 0.61 ns there,
+       and at most 0.61 ns at the five crossings of ``make crossings``, so no crossing is
+       slower than the corner that the margin run covers.
    * - D4
      - Track SFDR of the switch alone near the row (R13).
      - serious

@@ -81,6 +81,34 @@ vref splitter as first drawn lagged on the PMOS side
    the three corners and the two supply crossings, at a cost of 0.14 ns of delay at
    ss_1v08_m20 (0.57 and 0.60 ns).
 
+Common-mode dip of 16.3 mV at ff_1v32_85 on the extracted core
+   The CI run on the extracted core gave 13.2, 10.9 and 16.3 mV at tt, ss_1v08_m20 and
+   ff_1v32_85 against the aim of 15 mV. In every conversion the worst point was a dip of
+   about 100 ps at the weight-256 step, or the weight-128 step at ss_1v08_m20. The
+   ``drivers`` bench put the NMOS fall on one side 20 ps ahead of the PMOS rise on the
+   other at ff_1v32_85 and 29 ps ahead at ss_1v08_m20, and the fall led at every corner
+   and crossing. This third attempt weakens only the pre-driver PMOS of the vref halves of
+   weights 256 and 128, which delays the fall alone. In the ``drivers`` bench at
+   ff_1v32_85, 3.5 and 1.75 um for 4.5 and 2.25 um took the dip from 16.5 to 11.6 mV, and
+   2.5 and 1.25 um to 2.9 mV. With 2.5 and 1.25 um no excursion of either sign passes
+   10.8 mV at the three corners and the five crossings. The whole converter then gave 7.8,
+   7.9 and 10.9 mV at tt, ss_1v08_m20 and ff_1v32_85 (``signoff sim signoff/ransca.toml
+   converter``, extracted core), with code errors within 0.001 LSB of the CI run. The fall
+   from the logic pin takes 0.61 ns at ss_1v08_m20, 13 ps longer than the rise.
+
+Array superposition over its budget at two crossings
+   ``make crossings`` gave -0.28 LSB at ss_1v32_m20 and -0.38 LSB at ss_1v08_85 against
+   the 0.25 LSB budget of the ``drivers`` bench. A scratch copy of the bench that moves the
+   input only after the last reading of conversion B gave -0.13 LSB at ss_1v08_85, and
+   the bench itself -0.38 LSB beside it on the same netlists, so the 1.8 V input step
+   inside the conversion brings -0.24 LSB. The extraction gives the switch's 4.2 fF of
+   input feedthrough as a fixed capacitor, while the two cancelling array units follow the
+   kit's MIM corner, 10% above typical with wcs passives and 10% below with bcs. That
+   would leave the crossings with wcs passives over-cancelled, and the two with bcs
+   passives give +0.02 and +0.19 LSB. A cancellation that tracks the feedthrough, or a
+   shielded switch with less of it, has not been tried, and ``crossing_superposition``
+   in ``signoff/pending`` keeps the miss open.
+
 Testbenches
 -----------
 

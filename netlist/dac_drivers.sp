@@ -99,10 +99,14 @@ xsg0 g0 g0t g0c vref vss phase_splitter $ one splitter for each control input
 
 * Drive the vref halves from the complement
 * Widths scale with the half's load down to weight 16, below which the minimum serves.
+* A decision moves a vref half down through its final NMOS on one side and a ground half
+* up through its final PMOS on the other. With equal pre-drivers the NMOS fall led by
+* 15 to 40 ps at every corner and crossing, and the top-plate common mode dipped by 9 to
+* 17 mV. The weaker pre-driver PMOS of weights 256 and 128 delay the fall by about 30 ps.
 * From the logic pin, weight 256 reaches 50% after about 0.4 ns at tt and 0.6 ns at
 * ss_1v08_m20, over the 0.3 ns budget. The settling margin run measures what is left.
-xdr8 r8c b256r vref vss bottom_driver wn=6u wp=16u pwn=1.05u pwp=4.5u $ weight 256, 0.56 pF half
-xdr7 r7c b128r vref vss bottom_driver wn=3u wp=8u pwn=0.53u pwp=2.25u $ weight 128
+xdr8 r8c b256r vref vss bottom_driver wn=6u wp=16u pwn=1.05u pwp=2.5u $ weight 256, 0.56 pF half, pre-driver PMOS weak so the NMOS fall waits for the other side's PMOS rise
+xdr7 r7c b128r vref vss bottom_driver wn=3u wp=8u pwn=0.53u pwp=1.25u $ weight 128, weak pre-driver PMOS as for weight 256
 xdr6 r6c b64r vref vss bottom_driver wn=1.5u wp=3.25u pwn=0.3u pwp=1u $ weight 64
 xdr5 r5c b32r range_b range vref vss bottom_driver_tristate wn=1u wp=2.5u $ weight 32, three-state for the range tracking
 xdr4 r4c b16r vref vss bottom_driver wn=0.5u wp=1.1u pwn=0.3u pwp=1u $ weight 16

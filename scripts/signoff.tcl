@@ -5,12 +5,14 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 # Configurations and their cores
-# The converter decks of signoff/ransca.toml are the longest runs, so that configuration
-# gets most of the eight cores. A core count above the machine's only shares them out.
+# The six converter and track decks of signoff/ransca.toml take about 1000 CPU-seconds
+# each, so that configuration gets a core for each of them and one for its comparator
+# run. The other two configurations take 700 CPU-seconds each on one core. Nine processes
+# on eight cores share them for the first 12 minutes only.
 set configs {
-    ransca 5
+    ransca 7
     comparator 1
-    bootstrap_switch 2
+    bootstrap_switch 1
 }
 
 # Start every configuration
@@ -57,6 +59,7 @@ while 1 {
 # Print each log and its verdict
 set failed 0
 set total_cpu 0.0
+set timings {}
 foreach {name cores} $configs {
     set handle [open build/signoff_$name.log r]
     set text [read $handle]
@@ -67,19 +70,32 @@ foreach {name cores} $configs {
     puts "==== signoff/$name.toml"
     puts [string trimright $body]
     if {[info exists wall]} {
-        puts [format "signoff: signoff/%s.toml took %.0f s wall and %.0f CPU-seconds" $name $wall [expr {$user + $system}]]
+        set line [format "signoff/%s.toml took %.0f s wall and %.0f CPU-seconds" $name $wall [expr {$user + $system}]]
+        puts "signoff: $line"
+        lappend timings $line
         set total_cpu [expr {$total_cpu + $user + $system}]
         unset wall
+    }
+    } else {
+        lappend timings "signoff/$name.toml printed no time"
     }
     if {$status($name)} {
         set failed 1
     }
 }
-puts [format "signoff: all configurations took %d s wall and %.0f CPU-seconds" [expr {[clock seconds] - $start}] $total_cpu]
+set line [format "all configurations took %d s wall and %.0f CPU-seconds" [expr {[clock seconds] - $start}] $total_cpu]
+puts "signoff: $line"
+lappend timings $line
 
 # List the CPU time of each bench
+# Add the wall and CPU time of each configuration below the list.
 if {[catch {exec tclsh scripts/ci_time.tcl >@ stdout 2>@ stderr} message]} {
     puts "signoff: the CPU time list failed: $message"
+} else {
+    set handle [open build/ci_time.txt a]
+    puts $handle ""
+    puts $handle [join $timings \n]
+    close $handle
 }
 
 # Repeat the verdicts last

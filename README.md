@@ -37,7 +37,27 @@ as schematic netlists with estimated wire loads (the kit's `cparasitic`), in ngs
 the SAR logic co-simulated through d_cosim. The model does not exist yet. Each figure
 says which run made it: "CI" is `make test` on a clean clone of this commit.
 
-@@RESULTS@@
+| Row | Limit | tt | ss_1v08_m20 | ff_1v32_85 | Netlist | Run |
+|---|---|---|---|---|---|---|
+| `conversion_typical`, code error on 16 DC steps | 1 LSB at tt | 0.018 LSB | | | extracted core | CI |
+| `conversion`, code error on 16 DC steps | 1 LSB | 0.018 LSB | 0.686 LSB | 0.772 LSB | extracted core | CI |
+| `tone_conversion`, code error on 4 tone conversions | 1 LSB | 0.548 LSB | 0.673 LSB | 0.770 LSB | extracted core | CI |
+| `dac_cm`, top-plate common mode through a conversion | 20 mV | 13.2 mV | 10.9 mV | 16.3 mV | extracted core | CI |
+| `power`, transistor blocks and reference charge | 250 uW at tt | 80.1 uW | 70.7 uW | 94.2 uW | extracted core | CI |
+| `track_sfdr`, whole converter tracking | 65 dB | 94.9 dB | 78.3 dB | 89.4 dB | extracted core | CI |
+| `track_sfdr`, both switches alone | 65 dB | 98.4 dB | 89.2 dB | 89.5 dB | extracted switch | CI |
+| `comparator_decision`, worst of 30 samples | 3.0 ns at ss_1v08_m20 | | 2.231 ns | | extracted comparator | CI |
+| `comparator_offset`, sigma of 30 samples | 5 mV at ss_1v08_m20 | | 1.934 mV | | extracted comparator | CI |
+| `comparator_offset_stretch` | 3 mV at ss_1v08_m20 | | 1.934 mV | | extracted comparator | CI |
+
+Power is judged at tt only, and the other two corners are shown for reference. The
+comparator and switch rows come out the same in `signoff/ransca.toml` and in the cell's own
+configuration. The conversion rows judge each code against the ideal transfer with no
+allowance for offset. `make mc CORNER=ss_1v08_m20` finds three of eight mismatch samples
+over the code and tone rows, most likely from the untrimmed comparator offset, and
+`signoff/pending` lists them.
+The CI run of this commit took 35 minutes of wall time and 8,390 CPU-seconds on 8 cores
+(`runs/ci_time.txt`).
 
 Rows not yet met, parts not yet built and the planted faults still to come are listed in
 `signoff/pending`, which CI prints.
@@ -46,8 +66,8 @@ Rows not yet met, parts not yet built and the planted faults still to come are l
 
 | Cell | Size | Area | DRC | LVS | Wiring from extraction |
 |---|---|---|---|---|---|
-| `comparator` | 35.7 by 15.4 um | 550.2 um² | 0 errors | match | 89.5 fF |
-| `bootstrap_switch` (placed twice) | 110 by 26 um | 2915.8 um² | 0 errors | match | @@SWITCH_WIRING@@ |
+| `comparator` | 35.7 by 15.4 um | 550.2 um² | 0 errors | match | 88.7 fF |
+| `bootstrap_switch` (placed twice) | 110 by 26 um | 2915.8 um² | 0 errors | match | 172.5 fF |
 
 The layouts are drawn by `layout/comparator.tcl` and `layout/bootstrap_switch.tcl`
 (Magic Tcl, the kit's device generators) and pictured in `doc/`. The project's own rule
@@ -71,8 +91,8 @@ together and repeats each one's verdict at the end.
 |---|---|---|
 | `make test` | Builds everything from source, draws both cells, runs the script tests and the layout rule script, then signs off all three configurations | @@CI_TIME@@ |
 | `make sim CORNER=tt` | Converts the DC steps and a 64-sample coherent 2.0 Vpp tone at bin 27 on the whole converter, and writes SNDR, SFDR, clipped codes and CPU time to `runs/sim_CORNER.txt` | 87 min for the landed schematic design |
-| `make mc CORNER=ss_1v08_m20` | Runs the converter bench on 8 fixed-seed mismatch samples and writes `runs/mc_CORNER.txt` | @@MC_TIME@@ |
-| `make margin CORNER=ss_1v08_m20` | Delays the co-simulated logic from 1.0 to 2.0 ns in 0.25 ns steps and writes `runs/margin_CORNER.txt` | @@MARGIN_TIME@@ |
+| `make mc CORNER=ss_1v08_m20` | Runs the converter bench on 8 fixed-seed mismatch samples and writes `runs/mc_CORNER.txt` | 22 min |
+| `make margin CORNER=ss_1v08_m20` | Delays the co-simulated logic from 1.0 to 2.0 ns in 0.25 ns steps and writes `runs/margin_CORNER.txt` | 18 min, shared with two other converter runs |
 | `make crossings` | Runs the comparator, switch-alone track, driver and clock-buffer benches at the five crossings and writes `runs/crossings.txt` | 13 min, shared with other runs |
 | `make blocks CORNER=tt` | Runs the driver and clock-buffer benches at one corner | 7 min |
 | `make layout` | Draws both cells into `build/layout/` | under 10 s |
