@@ -120,8 +120,8 @@ Results
 The comparator and the two bootstrapped switches are drawn, and every bench of the whole
 converter simulates them as extracted from their layouts (C only). The arrays, drivers
 and clock buffer are schematic netlists with estimated wire loads, and the SAR logic is
-co-simulated through d_cosim. The rows below come from the CI run of ``make test``,
-which runs ``signoff run`` on all three configurations. The ``sndr``,
+co-simulated through d_cosim. The rows below come from the CI run of ``make test`` at
+commit 84d66ea, which runs ``signoff run`` on all three configurations. The ``sndr``,
 ``model_agreement``, logic and flow rows need the model, the logic bench and the flow,
 which do not exist yet. They stand in ``signoff/pending``.
 
@@ -136,37 +136,37 @@ which do not exist yet. They stand in ``signoff/pending``.
      - Netlist
    * - ``conversion_typical``, code error on 16 DC steps
      - 1 LSB at tt
-     - 0.018 LSB
+     - 0.019 LSB
      -
      -
      - extracted core
    * - ``conversion``, code error on 16 DC steps
      - 1 LSB
-     - 0.018 LSB
+     - 0.019 LSB
      - 0.686 LSB
      - 0.772 LSB
      - extracted core
    * - ``tone_conversion``, code error on 4 tone conversions
      - 1 LSB
-     - 0.548 LSB
-     - 0.673 LSB
-     - 0.770 LSB
+     - 0.565 LSB
+     - 0.686 LSB
+     - 0.768 LSB
      - extracted core
    * - ``dac_cm``, top-plate common mode
      - 20 mV
-     - 13.2 mV
+     - 7.8 mV
+     - 7.9 mV
      - 10.9 mV
-     - 16.3 mV
      - extracted core
    * - ``power``, transistor blocks and reference charge
      - 250 uW at tt
      - 80.1 uW
-     - 70.7 uW
+     - 70.6 uW
      - 94.2 uW
      - extracted core
    * - ``track_sfdr``, whole converter tracking
      - 65 dB
-     - 94.9 dB
+     - 94.8 dB
      - 78.3 dB
      - 89.4 dB
      - extracted core

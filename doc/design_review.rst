@@ -127,7 +127,9 @@ was eased.
      - The agreement run is folded into the converter bench. XSPICE's own tightening of
        trtol is set back to ngspice's default after a side-by-side run, the track bench
        takes a 5 ns largest step, and the three configurations start together.
-     - ``runs/ci_time.txt``, ``runs/xtrtol_tt.txt``.
+     - ``runs/ci_time.txt``, ``runs/xtrtol_tt.txt``. The CI run of commit 84d66ea took
+       24.5 minutes of wall time and 9,913 CPU-seconds on 8 cores, with seven cores for
+       ``signoff/ransca.toml`` and one for each cell.
    * - R15
      - A fault in ``cdac.tcl`` rebuilt into ``build/`` never reaches the simulated
        ``netlist/cdac.sp``.
@@ -143,7 +145,7 @@ was eased.
        bottom plates held by PMOS to vref and by NMOS to ground, so a differential dip
        grew with the code. The drivers' final PMOS are stronger and the splitters run from
        vref.
-     - ``conversion`` rows on the extracted core in CI: 0.018 LSB at tt, 0.686 at
+     - ``conversion`` rows on the extracted core in CI: 0.019 LSB at tt, 0.686 at
        ss_1v08_m20 and 0.772 at ff_1v32_85. The aim of 0.5 LSB holds at tt only, and
        ``code_error_aim`` in ``signoff/pending`` keeps it open.
    * - D2

@@ -112,6 +112,12 @@ Array superposition over its budget at two crossings
 Testbenches
 -----------
 
+Sign-off summary stopped on a stray brace
+   The CI run of commit 84d66ea finished all three configurations and then stopped in
+   ``scripts/signoff.tcl``, where an edit had left a closing brace ahead of an ``else``.
+   ``info complete`` passed, because the braces still balanced. The brace is gone, and
+   the summary part of the script ran on that run's logs to check the repair.
+
 No operating point for the whole converter
    With the switches open, each top plate is held only by 1024 capacitors and a few
    junctions, and the boost capacitors float. Gmin and source stepping both failed, and

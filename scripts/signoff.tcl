@@ -75,7 +75,6 @@ foreach {name cores} $configs {
         lappend timings $line
         set total_cpu [expr {$total_cpu + $user + $system}]
         unset wall
-    }
     } else {
         lappend timings "signoff/$name.toml printed no time"
     }

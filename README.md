@@ -39,12 +39,12 @@ says which run made it: "CI" is `make test` on a clean clone of this commit.
 
 | Row | Limit | tt | ss_1v08_m20 | ff_1v32_85 | Netlist | Run |
 |---|---|---|---|---|---|---|
-| `conversion_typical`, code error on 16 DC steps | 1 LSB at tt | 0.018 LSB | | | extracted core | CI |
-| `conversion`, code error on 16 DC steps | 1 LSB | 0.018 LSB | 0.686 LSB | 0.772 LSB | extracted core | CI |
-| `tone_conversion`, code error on 4 tone conversions | 1 LSB | 0.548 LSB | 0.673 LSB | 0.770 LSB | extracted core | CI |
-| `dac_cm`, top-plate common mode through a conversion | 20 mV | 13.2 mV | 10.9 mV | 16.3 mV | extracted core | CI |
-| `power`, transistor blocks and reference charge | 250 uW at tt | 80.1 uW | 70.7 uW | 94.2 uW | extracted core | CI |
-| `track_sfdr`, whole converter tracking | 65 dB | 94.9 dB | 78.3 dB | 89.4 dB | extracted core | CI |
+| `conversion_typical`, code error on 16 DC steps | 1 LSB at tt | 0.019 LSB | | | extracted core | CI |
+| `conversion`, code error on 16 DC steps | 1 LSB | 0.019 LSB | 0.686 LSB | 0.772 LSB | extracted core | CI |
+| `tone_conversion`, code error on 4 tone conversions | 1 LSB | 0.565 LSB | 0.686 LSB | 0.768 LSB | extracted core | CI |
+| `dac_cm`, top-plate common mode through a conversion | 20 mV | 7.8 mV | 7.9 mV | 10.9 mV | extracted core | CI |
+| `power`, transistor blocks and reference charge | 250 uW at tt | 80.1 uW | 70.6 uW | 94.2 uW | extracted core | CI |
+| `track_sfdr`, whole converter tracking | 65 dB | 94.8 dB | 78.3 dB | 89.4 dB | extracted core | CI |
 | `track_sfdr`, both switches alone | 65 dB | 98.4 dB | 89.2 dB | 89.5 dB | extracted switch | CI |
 | `comparator_decision`, worst of 30 samples | 3.0 ns at ss_1v08_m20 | | 2.231 ns | | extracted comparator | CI |
 | `comparator_offset`, sigma of 30 samples | 5 mV at ss_1v08_m20 | | 1.934 mV | | extracted comparator | CI |
@@ -56,8 +56,9 @@ configuration. The conversion rows judge each code against the ideal transfer wi
 allowance for offset. `make mc CORNER=ss_1v08_m20` finds three of eight mismatch samples
 over the code and tone rows, most likely from the untrimmed comparator offset, and
 `signoff/pending` lists them.
-The CI run of this commit took 35 minutes of wall time and 8,390 CPU-seconds on 8 cores
-(`runs/ci_time.txt`).
+The figures come from the CI run of commit 84d66ea, which has the same netlists, benches
+and configurations as this one. That run took 24.5 minutes of wall time and 9,913
+CPU-seconds on 8 cores (`runs/ci_time.txt`).
 
 Rows not yet met, parts not yet built and the planted faults still to come are listed in
 `signoff/pending`, which CI prints.
@@ -89,7 +90,7 @@ together and repeats each one's verdict at the end.
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make test` | Builds everything from source, draws both cells, runs the script tests and the layout rule script, then signs off all three configurations | @@CI_TIME@@ |
+| `make test` | Builds everything from source, draws both cells, runs the script tests and the layout rule script, then signs off all three configurations | 25 min |
 | `make sim CORNER=tt` | Converts the DC steps and a 64-sample coherent 2.0 Vpp tone at bin 27 on the whole converter, and writes SNDR, SFDR, clipped codes and CPU time to `runs/sim_CORNER.txt` | 87 min for the landed schematic design |
 | `make mc CORNER=ss_1v08_m20` | Runs the converter bench on 8 fixed-seed mismatch samples and writes `runs/mc_CORNER.txt` | 22 min |
 | `make margin CORNER=ss_1v08_m20` | Delays the co-simulated logic from 1.0 to 2.0 ns in 0.25 ns steps and writes `runs/margin_CORNER.txt` | 18 min, shared with two other converter runs |
