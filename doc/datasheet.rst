@@ -164,7 +164,7 @@ which do not exist yet. They stand in ``signoff/pending``.
      - 70.6 uW
      - 94.2 uW
      - extracted core
-   * - ``track_sfdr``, whole converter tracking
+   * - ``track_sfdr``, analog core with the DAC at rest
      - 65 dB
      - 94.8 dB
      - 78.3 dB

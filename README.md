@@ -35,7 +35,8 @@ The comparator and the two bootstrapped switches are drawn. Every bench of the w
 converter simulates them as extracted from their layouts (C only), with the other blocks
 as schematic netlists with estimated wire loads (the kit's `cparasitic`), in ngspice with
 the SAR logic co-simulated through d_cosim. The model does not exist yet. Each figure
-says which run made it: "CI" is `make test` on a clean clone of this commit.
+says which run made it: "CI" is `make test` on a clean clone, in the run named below the
+table.
 
 | Row | Limit | tt | ss_1v08_m20 | ff_1v32_85 | Netlist | Run |
 |---|---|---|---|---|---|---|
@@ -44,18 +45,20 @@ says which run made it: "CI" is `make test` on a clean clone of this commit.
 | `tone_conversion`, code error on 4 tone conversions | 1 LSB | 0.565 LSB | 0.686 LSB | 0.768 LSB | extracted core | CI |
 | `dac_cm`, top-plate common mode through a conversion | 20 mV | 7.8 mV | 7.9 mV | 10.9 mV | extracted core | CI |
 | `power`, transistor blocks and reference charge | 250 uW at tt | 80.1 uW | 70.6 uW | 94.2 uW | extracted core | CI |
-| `track_sfdr`, whole converter tracking | 65 dB | 94.8 dB | 78.3 dB | 89.4 dB | extracted core | CI |
+| `track_sfdr`, analog core with the DAC at rest | 65 dB | 94.8 dB | 78.3 dB | 89.4 dB | extracted core | CI |
 | `track_sfdr`, both switches alone | 65 dB | 98.4 dB | 89.2 dB | 89.5 dB | extracted switch | CI |
 | `comparator_decision`, worst of 30 samples | 3.0 ns at ss_1v08_m20 | | 2.231 ns | | extracted comparator | CI |
 | `comparator_offset`, sigma of 30 samples | 5 mV at ss_1v08_m20 | | 1.934 mV | | extracted comparator | CI |
 | `comparator_offset_stretch` | 3 mV at ss_1v08_m20 | | 1.934 mV | | extracted comparator | CI |
 
 Power is judged at tt only, and the other two corners are shown for reference. The
-comparator and switch rows come out the same in `signoff/ransca.toml` and in the cell's own
-configuration. The conversion rows judge each code against the ideal transfer with no
+comparator rows come out the same in `signoff/ransca.toml` and in
+`signoff/comparator.toml`. `track_sfdr` is judged on the analog core with its DAC at rest in
+`signoff/ransca.toml` and on the two switches alone in `signoff/bootstrap_switch.toml`. The conversion rows judge each code against the ideal transfer with no
 allowance for offset. `make mc CORNER=ss_1v08_m20` finds three of eight mismatch samples
 over the code and tone rows, most likely from the untrimmed comparator offset, and
 `signoff/pending` lists them.
+
 The figures come from the CI run of commit 84d66ea, which has the same netlists, benches
 and configurations as this one. That run took 24.5 minutes of wall time and 9,913
 CPU-seconds on 8 cores (`runs/ci_time.txt`).
