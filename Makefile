@@ -34,8 +34,15 @@ test-scripts:
 	$(PYTHON_EXE) tests/layout_rules_test.py
 
 # Run the three configurations together
+# The six converter and track decks of signoff/ransca.toml take about 1000 CPU-seconds
+# each, so that configuration gets a core for each of them and one for its comparator
+# run. The other two take about 750 CPU-seconds each on one core. Nine processes share
+# the eight cores for the first 14 minutes only.
 signoff: all layout
-	tclsh scripts/signoff.tcl
+	tclsh scripts/signoff.tcl \
+	    "signoff run signoff/ransca.toml -j 7" \
+	    "signoff run signoff/comparator.toml -j 1" \
+	    "signoff run signoff/bootstrap_switch.toml -j 1"
 
 # Convert the DC steps and a tone at one corner
 sim: all layout

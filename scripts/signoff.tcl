@@ -4,25 +4,29 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-# Configurations and their cores
-# The six converter and track decks of signoff/ransca.toml take about 1000 CPU-seconds
-# each, so that configuration gets a core for each of them and one for its comparator
-# run. The other two configurations take 700 CPU-seconds each on one core. Nine processes
-# on eight cores share them for the first 12 minutes only.
-set configs {
-    ransca 7
-    comparator 1
-    bootstrap_switch 1
+# Configurations and their commands
+# Each argument is one whole sign-off command, as the Makefile gives it.
+if {$argc == 0} {
+    puts stderr "usage: tclsh scripts/signoff.tcl {signoff run signoff/NAME.toml -j N} ..."
+    exit 2
+}
+set configs {}
+foreach argument $argv {
+    if {![regexp {^signoff run signoff/(\w+)\.toml( .*)?$} $argument -> name]} {
+        puts stderr "signoff: not a sign-off command: $argument"
+        exit 2
+    }
+    lappend configs $name $argument
 }
 
 # Start every configuration
 # bash's time gives each call's wall time and the CPU time of all that it ran.
 set start [clock seconds]
-foreach {name cores} $configs {
+foreach {name signoff_command} $configs {
     set log build/signoff_$name.log
     file mkdir build
-    set command "TIMEFORMAT='time_seconds %R %U %S'; { time signoff run signoff/$name.toml -j $cores; } > $log 2>&1"
-    puts "signoff: starting signoff/$name.toml on $cores cores, log in $log"
+    set command "TIMEFORMAT='time_seconds %R %U %S'; { time $signoff_command; } > $log 2>&1"
+    puts "signoff: starting $signoff_command, log in $log"
     set pipe($name) [open |[list bash -c $command] r]
     fconfigure $pipe($name) -blocking 0
     set done($name) 0
@@ -32,7 +36,7 @@ foreach {name cores} $configs {
 set next [expr {$start + 60}]
 while 1 {
     set running {}
-    foreach {name cores} $configs {
+    foreach {name signoff_command} $configs {
         if {$done($name)} {
             continue
         }
@@ -60,7 +64,7 @@ while 1 {
 set failed 0
 set total_cpu 0.0
 set timings {}
-foreach {name cores} $configs {
+foreach {name signoff_command} $configs {
     set handle [open build/signoff_$name.log r]
     set text [read $handle]
     close $handle
@@ -98,7 +102,7 @@ if {[catch {exec tclsh scripts/ci_time.tcl >@ stdout 2>@ stderr} message]} {
 }
 
 # Repeat the verdicts last
-foreach {name cores} $configs {
+foreach {name signoff_command} $configs {
     set lines [split [string trim [exec tail -n 3 build/signoff_$name.log]] \n]
     set verdict "no verdict"
     foreach line $lines {
