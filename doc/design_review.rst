@@ -129,7 +129,9 @@ was eased.
        takes a 5 ns largest step, and the three configurations start together.
      - ``runs/ci_time.txt``, ``runs/xtrtol_tt.txt``. The CI run of commit 84d66ea took
        24.5 minutes of wall time and 9,913 CPU-seconds on 8 cores, with seven cores for
-       ``signoff/ransca.toml`` and one for each cell.
+       ``signoff/ransca.toml`` and one for each cell. The run of commit da32701 took 30.8
+       minutes and 12,540 CPU-seconds for the same figures, and ``ci_time`` in
+       ``signoff/pending`` keeps the bound open.
    * - R15
      - A fault in ``cdac.tcl`` rebuilt into ``build/`` never reaches the simulated
        ``netlist/cdac.sp``.

@@ -61,7 +61,10 @@ over the code and tone rows, most likely from the untrimmed comparator offset, a
 
 The figures come from the CI run of commit 84d66ea, which has the same netlists, benches
 and configurations as this one. That run took 24.5 minutes of wall time and 9,913
-CPU-seconds on 8 cores (`runs/ci_time.txt`).
+CPU-seconds on 8 cores. The CI run of commit da32701 gave the same figures but took
+30.8 minutes and 12,540 CPU-seconds, because every deck ran about 30% slower, and so it
+missed both the 30-minute aim and the 12,000 CPU-second bound (`runs/ci_time.txt`).
+`ci_time` in `signoff/pending` keeps that open.
 
 Rows not yet met, parts not yet built and the planted faults still to come are listed in
 `signoff/pending`, which CI prints.
@@ -93,7 +96,7 @@ together and repeats each one's verdict at the end.
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make test` | Builds everything from source, draws both cells, runs the script tests and the layout rule script, then signs off all three configurations | 25 min |
+| `make test` | Builds everything from source, draws both cells, runs the script tests and the layout rule script, then signs off all three configurations | 25 to 31 min |
 | `make sim CORNER=tt` | Converts the DC steps and a 64-sample coherent 2.0 Vpp tone at bin 27 on the whole converter, and writes SNDR, SFDR, clipped codes and CPU time to `runs/sim_CORNER.txt` | 87 min for the landed schematic design |
 | `make mc CORNER=ss_1v08_m20` | Runs the converter bench on 8 fixed-seed mismatch samples and writes `runs/mc_CORNER.txt` | 22 min |
 | `make margin CORNER=ss_1v08_m20` | Delays the co-simulated logic from 1.0 to 2.0 ns in 0.25 ns steps and writes `runs/margin_CORNER.txt` | 18 min, shared with two other converter runs |
