@@ -17,7 +17,8 @@ vsource source 0 pwl 0 -0.1 50n -0.1 290n 1.1 300n 1.0 360n 1.0
 rsource source vin 50
 
 * Switch under test
-xdut vin switch_out sample vdd 0 bootstrap_switch
+* Hold vcross at ground, since this bench has one input only.
+xdut vin switch_out sample vdd 0 0 bootstrap_switch
 vsense switch_out vout 0
 
 * Array load

@@ -32,8 +32,9 @@ rinputp tonep vinp 50
 rinputn tonen vinn 50
 
 * Switches under test
-xswitchp vinp topp sample vdd_pin 0 bootstrap_switch
-xswitchn vinn topn sample vdd_pin 0 bootstrap_switch
+* Tie each switch's vcross to the other side's input, as the top level does.
+xswitchp vinp topp sample vdd_pin 0 vinn bootstrap_switch
+xswitchn vinn topn sample vdd_pin 0 vinp bootstrap_switch
 
 * Array-equivalent loads
 * 38.8 um square gives 2.26 pF, one array of 1026 units of 2.2 fF plus about 5 fF

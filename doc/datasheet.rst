@@ -79,9 +79,13 @@ the two moves of a weight (an NMOS fall on one side, a PMOS rise on the other) k
 their timing at every supply. The pre-drivers of the vref halves of weights 256 and 128
 have a weak PMOS, which holds the NMOS fall back by about 30 ps so that it meets the PMOS
 rise. The top-plate common mode then moves by at most 7.6 mV in the ``drivers`` bench at
-tt and ss_1v08_m20, 10.8 mV at ff_1v32_85 and 10.3 mV at the crossings. Two array units
-from each input to the other side's top plate cancel the differential part of the
-switches' 4.2 fF of input feedthrough.
+tt and ss_1v08_m20, 10.8 mV at ff_1v32_85 and 10.3 mV at the crossings.
+
+Each switch couples its input to its top plate by 4.28 fF of drawn wiring, so an input
+that moves while the switches are open would move the held difference. Each switch also
+carries a replica of that wiring with no device beneath, which couples the other side's
+input (``vcross``) to the same top plate by 4.29 fF. Both are wiring, so the
+cancellation follows the feedthrough over the capacitance corners.
 
 The delays and dips in this section come from ``make blocks`` (the ``drivers`` and
 ``clock_buffer`` benches, comparator and switches extracted). The crossings are in
@@ -98,8 +102,8 @@ Blocks
    * - ``bootstrap_switch`` (drawn)
      - 24 um sg13_lv NMOS with a boosted gate, in an isolated p-well whose bulk follows
        the input while it tracks and is grounded while it holds, a 730 fF boost
-       capacitor, a charge PMOS whose bulk is on the boosted node and a cascoded gate
-       discharge
+       capacitor, a charge PMOS whose bulk is on the boosted node, a cascoded gate
+       discharge and a replica of the input wiring that cancels the feedthrough
    * - ``comparator`` (drawn)
      - PMOS-input StrongARM (8 um by 0.3 um pair drawn as a common-centroid quad with
        dummies), isolating inverters, NOR SR latch, output buffers
@@ -207,8 +211,8 @@ Mismatch and settling margin
 
 ``make mc CORNER=ss_1v08_m20`` runs the converter bench on the extracted core at
 ss_1v08_m20 with 8 fixed-seed mismatch samples of the kit's statistical models. The
-record is ``runs/mc_ss_1v08_m20.txt``. Without mismatch the same bench gives 0.686 LSB of
-code error, 0.686 LSB of tone error, 7.9 mV of common-mode error and 70.6 uW (CI run).
+record is ``runs/mc_ss_1v08_m20.txt``. Without mismatch the same bench gives 0.691 LSB of
+code error at ss_1v08_m20 (the 1.0 ns step of ``make margin``).
 
 .. list-table::
    :header-rows: 1
@@ -219,54 +223,58 @@ code error, 0.686 LSB of tone error, 7.9 mV of common-mode error and 70.6 uW (CI
      - Common mode (mV)
      - Power (uW)
    * - 1
-     - 0.533
-     - 0.547
-     - 8.1
-     - 70.6
+     - 0.881
+     - 0.772
+     - 12.2
+     - 70.5
    * - 2
-     - 2.835
-     - 2.780
+     - 2.232
+     - 1.812
      - 8.8
-     - 70.4
+     - 70.5
    * - 3
-     - 0.904
-     - 0.777
-     - 18.3
-     - 70.6
+     - 1.071
+     - 1.122
+     - 13.4
+     - 70.5
    * - 4
-     - 1.678
-     - 1.335
-     - 8.3
+     - 0.586
+     - 0.427
+     - 9.2
      - 70.6
    * - 5
-     - 0.969
-     - 0.440
-     - 9.6
-     - 70.4
+     - 1.085
+     - 0.804
+     - 10.1
+     - 70.5
    * - 6
-     - 0.782
-     - 0.617
-     - 10.0
+     - 1.613
+     - 1.620
+     - 12.7
      - 70.6
    * - 7
-     - 0.910
-     - 0.714
-     - 14.8
+     - 2.378
+     - 1.949
+     - 10.7
      - 70.5
    * - 8
-     - 1.777
-     - 1.453
-     - 12.7
+     - 0.726
+     - 0.655
+     - 18.5
      - 70.5
 
-Samples 2, 4 and 8 miss the code and tone rows, and ``mc_ss_1v08_m20`` in
-``signoff/pending`` keeps them open. Every sample keeps the common mode within the 20 mV
-row. Sample 3 reaches 18.3 mV, over the aim of 15 mV, at the weight-256 step, where the
-common mode rises in that sample, so the PMOS rise leads. The code and tone rows judge
-each code against the ideal transfer with no allowance for offset, and one LSB is about
-2 mV at the top plates. Sample 2 converts 1.9 to 2.8 LSB off at every step, always in the
-same direction. That pattern points to the comparator's untrimmed offset, whose sigma is
-1.93 mV at this corner, but it is read from the codes and no run has isolated it.
+Samples 2, 3, 5, 6 and 7 miss the code row and samples 2, 3, 6 and 7 the tone row, and
+``mc_ss_1v08_m20`` in ``signoff/pending`` keeps them open. Every sample keeps the common
+mode within the 20 mV row. Sample 8 reaches 18.5 mV, over the aim of 15 mV, at the
+weight-256 step, where the common mode rises in that sample, so the PMOS rise leads. The
+code and tone rows judge each code against the ideal transfer with no allowance for
+offset, and one LSB is about 2 mV at the top plates. Samples 2 and 7 convert one to two
+codes high at every step, as the comparator's untrimmed offset would, whose sigma is
+1.93 mV at this corner. Three sizing attempts on the comparator showed that an offset
+small enough for every sample to pass (about 0.25 mV sigma) is out of reach without a
+trim (Design failures, Comparator). The mismatch draws depend on the netlist's devices,
+so removing the four MIM units of the earlier feedthrough cancellation drew new
+samples, and the misses moved from samples 2, 4 and 8.
 
 ``make margin CORNER=ss_1v08_m20`` delays the co-simulated logic from 1.0 to 2.0 ns in
 0.25 ns steps on the same core without mismatch. All 16 DC codes stay as at 1.0 ns, and
@@ -299,8 +307,8 @@ Area
      - 550 um²
      - drawn (``signoff run signoff/comparator.toml``)
    * - ``bootstrap_switch``, two placed
-     - 110 by 26 um each
-     - 2 x 2916 um²
+     - 110 by 30 um each
+     - 2 x 3341 um²
      - drawn (``signoff run signoff/bootstrap_switch.toml``)
    * - two arrays, 2048 units
      - 
@@ -374,7 +382,12 @@ ss_1v08_m20 and ff_1v32_85). It prints none.
      - cascode widened from 8 to 16 um
 
 The highest remaining peak of the switch is the VDS of ``xlate1_p``, 1.567 V at
-ff_1v32_85 during the supply ramp. The junctions of the isolated wells (p-well to deep
+ff_1v32_85 during the supply ramp. At the crossing ss_1v08_85 the switch-alone track
+bench of ``make crossings`` counts 16 kit messages of 1.61 V VDS and VDB on the fingers
+of ``xgate_cascode``. The ``bootstrap`` bench at 1.08 V, 85 C, slow, with the switch
+extracted, prints no pair over 1.6 V after the first 5 ns (``signoff sim
+signoff/ransca.toml bootstrap --corner ss_1v08_m20 --at temp=85``), so the messages come
+from the supply ramp or from rejected iterations. The junctions of the isolated wells (p-well to deep
 n-well and deep n-well to substrate) are in neither the schematic nor the extracted
 netlist, because Magic does not extract the kit's isolation box. They load ``vin``, not
 the held top plate.

@@ -6,8 +6,8 @@ specification and the plan. They worked concrete cases through it by hand and re
 the faults below, each with its failing case. A second reading of the plan added the
 cases C1 and C2. After the first converter landed, a second review (R12 to R15) read the
 revised plan with the landed netlists and benches, and a review of that converter's runs
-gave the repairs D1 to D7. The plan carries every fix, and no limit of the specification
-was eased.
+gave the repairs D1 to D7. The mismatch and crossing runs added D8 and D9. The plan
+carries every fix, and no limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +159,7 @@ was eased.
        NMOS fall on one side meets the PMOS rise on the other.
      - ``dac_cm`` row on the extracted core in CI: 7.8 mV at tt, 7.9 at ss_1v08_m20 and
        10.9 at ff_1v32_85. In ``make mc CORNER=ss_1v08_m20`` every sample stays within
-       the 20 mV row, and sample 3 reaches 18.3 mV, over the aim of 15 mV.
+       the 20 mV row, and sample 8 reaches 18.5 mV, over the aim of 15 mV.
        ``dac_cm_aim`` in ``signoff/pending`` keeps that sample open.
    * - D3
      - The weight-256 driver took 0.45 ns at ss_1v08_m20 against a 0.3 ns share.
@@ -192,6 +192,24 @@ was eased.
      - minor
      - Both include ``bench/converter_core.sp``.
      - ``converter`` bench in CI, ``make sim``.
+   * - D8
+     - ``make crossings`` put the array superposition of the ``drivers`` bench at -0.28 LSB
+       at ss_1v32_m20 and -0.38 LSB at ss_1v08_85, over the 0.25 LSB budget. The MIM units
+       that cancelled the switch's extracted input feedthrough moved with the capacitance
+       corner while the wiring did not.
+     - serious
+     - A drawn replica of the switch's input wiring couples the other side's input to the
+       top plate, in place of the MIM units.
+     - ``make crossings`` (``drivers`` at five crossings, ``runs/crossings.txt``).
+   * - D9
+     - ``make mc CORNER=ss_1v08_m20`` missed the code and tone rows in three of eight
+       samples, and in five once the draws changed, with an untrimmed comparator offset of
+       about 1 LSB.
+     - serious
+     - Three sizing attempts on the comparator showed the offset out of reach without a
+       trim (design failures, comparator section).
+     - ``runs/mc_ss_1v08_m20.txt``. ``mc_ss_1v08_m20`` in ``signoff/pending`` keeps the
+       row open with its figures.
 
 The second review also noted that the kit's Liberty puts the clock-to-output path of the
 logic at 0.91 to 1.06 ns, which straddles the 1.0 ns that the co-simulated logic

@@ -54,6 +54,25 @@ Outermost DC steps about 0.48 LSB off at tt
    and 128 are now 16 and 8 um, and the failing step of the extracted converter at tt
    went from 1.024 to 0.027 LSB.
 
+Code error above the 0.5 LSB aim at the slow and fast corners
+   The CI run of the extracted core gives 0.686 LSB at ss_1v08_m20 and 0.772 LSB at
+   ff_1v32_85 against the project's aim of 0.5 LSB, and the errors grow evenly with the
+   input. The two attempts above (vref splitters with stronger final PMOS, then final
+   PMOS of 16 and 8 um) did not reach the aim there. A four-conversion copy of the
+   converter deck at ss_1v08_m20 showed the cause in part. The own LSB, read from the
+   weight-256 step, is 0.043% larger at plus or minus 0.875 V held than at 0.058 V, and
+   that alone moves the outer codes by 0.2 LSB against the metric. In that deck the held
+   difference falls by about 0.5% of itself while the comparator evaluates and comes back
+   in reset, and about 0.3 mV of it has not come back when weight 256 moves. A deck that
+   drives the same core's controls from sources in place of the logic gave steps within
+   0.006% of each other at 0.84 and 0.06 V, so the level dependence comes with the
+   logic-driven sequence. It has not been isolated further. The third attempt added a
+   reset NMOS that empties the comparator's tail in reset, so that the input pair's gate
+   charge starts each cycle from the same state. In a copy of the extracted comparator
+   netlist the four-conversion deck gave 0.501 LSB against 0.533 LSB without it, and the
+   own LSB still moved by 0.031%. It was not drawn, and ``code_error_aim`` in
+   ``signoff/pending`` keeps the aim open.
+
 Driver delay over its budget at the slow corner
    A scratch deck of both arrays and drivers measured 0.30 ns at tt and 0.45 ns at
    ss_1v08_m20 from the logic pin to the weight-256 bottom plate's 50% point, against
@@ -105,9 +124,17 @@ Array superposition over its budget at two crossings
    input feedthrough as a fixed capacitor, while the two cancelling array units follow the
    kit's MIM corner, 10% above typical with wcs passives and 10% below with bcs. That
    would leave the crossings with wcs passives over-cancelled, and the two with bcs
-   passives give +0.02 and +0.19 LSB. A cancellation that tracks the feedthrough, or a
-   shielded switch with less of it, has not been tried, and ``crossing_superposition``
-   in ``signoff/pending`` keeps the miss open.
+   passives give +0.02 and +0.19 LSB. With the four MIM units replaced by fixed 2.2 fF
+   capacitors in a scratch copy, the bench gave -0.22, -0.16 and +0.01 LSB at ss_1v08_85,
+   ss_bcs_1v08_m20 and ff_1v08_85, so the cancellation had to be wiring like the
+   feedthrough itself. Each switch now carries a replica of its own source and drain
+   wiring with no device beneath, which couples the other side's input (port ``vcross``)
+   to ``vout`` by 4.29 fF against the 4.28 fF of its own input, and the MIM units are
+   gone. The ``drivers`` bench at the five crossings then gave -0.036, +0.123, -0.131,
+   -0.048 and +0.101 LSB at ss_1v32_m20, ff_1v08_85, ss_1v08_85, ss_bcs_1v08_m20 and
+   ff_wcs_1v32_85 (``signoff sim bench/crossings.toml drivers``, comparator and switches
+   extracted). The switch grew from 2916 to 3341 um², and its track SFDR stayed at
+   98.3 dB at tt and 89.1 dB at ss_1v08_m20.
 
 Testbenches
 -----------
@@ -203,6 +230,44 @@ clk_b coupled unevenly onto the regeneration nodes
    The couplings are 0.191 and 0.179 fF, and the offset is -0.55 mV at tt, -0.33 mV at
    ss_1v08_m20 and -0.70 mV at ff_1v32_85.
 
+Offset near 1 LSB against the mismatch run of the converter
+   ``make mc`` at ss_1v08_m20 missed the 1 LSB code and tone rows in three of eight
+   samples, and five once the feedthrough replica changed the draws. Samples convert up to
+   2.8 LSB off in one direction at every step. The
+   comparator's offset sigma of 1.93 mV is about 1 LSB at the top plates, and the rows
+   take it untrimmed. With about 0.7 LSB of other error at that corner, all eight samples
+   would pass with some confidence only near 0.25 mV. Schematic runs of the comparator
+   bench (30 samples at ss_1v08_m20, mismatch on some devices only) split the offset into
+   1.94 mV from the input pair and 0.83 mV from the cross-coupled pairs. Three attempts
+   followed, on the schematic with the same draws.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Offset sigma
+        - Worst decision
+      * - none, pair 8 by 0.3 um
+        - 1.99 mV
+        - 1.34 ns
+      * - pair 16 by 0.6 um, four times the area
+        - 1.25 mV
+        - 1.45 ns
+      * - pair 32 by 0.3 um, four times the area by width
+        - 1.13 mV
+        - 1.19 ns
+      * - pair 64 by 0.6 um and latch pairs of four times the area
+        - 0.70 mV
+        - 1.76 ns
+
+   The pair's part falls as the square root of its area, while the latch pairs' part
+   fell by only 0.73 for four times their area. Reaching 0.25 mV would take about 100
+   times today's pair area, about 1.5 pF of gate on each 2.25 pF array side, and a latch
+   part well under what sizing gave. One such sample decided in 2.42 ns on the schematic,
+   and the drawing added 0.9 ns to the present design. None of the attempts was drawn,
+   and ``mc_ss_1v08_m20`` in ``signoff/pending`` keeps the row open as out of reach
+   without a trim.
+
 Offset search step on the threshold
    In one 30-sample run a search step landed within about 0.1 uV of a sample's offset,
    the latch was still undecided at the end of the run, and the run failed. The bench now
@@ -269,7 +334,9 @@ Input feedthrough of the drawn switch
    and drain wiring. In the extracted converter run at tt the staircase's return to zero
    during the last step's conversion took 0.9 LSB from the weight-16 step, the last step
    converted 2.1 LSB off, and the tone conversions 1.5 LSB. Two array units from each
-   input to the other side's top plate now cancel the differential part.
+   input to the other side's top plate cancelled the differential part at tt. They did
+   not follow the wiring over the capacitance corners, and a drawn replica of the wiring
+   has replaced them (see the DAC drivers section).
 
 SAR logic
 ---------

@@ -146,6 +146,12 @@ set vss_y2 -2.7
 set vdd_y1 -4.4
 set vdd_y2 -3.8
 
+# Feedthrough replica below the rails, then the ring and the port ends
+set replica_length 3.45
+set replica_y [expr {$vdd_y1 - 0.6 - $replica_length}]
+set ring_y [expr {$replica_y - 1.0}]
+set port_y [expr {$ring_y - 1.0}]
+
 # Boost capacitor
 # The top plate (TopMetal1) is net top and the bottom plate (Metal5) is net bottom.
 puts "bootstrap_switch: placing the boost capacitor"
@@ -232,11 +238,31 @@ rise gate [gate xbottom_input]
 rise gate [gate xbody_track]
 rise body [side xbody_track odd 0.7]
 rect metal1 [expr {[strip xbody_track 1] - 0.13}] -0.83 [expr {[strip xbody_track 1] + 0.13}] 0.5
-foreach {net point} [list vin $vin_point vout [list [strip xswitch 3] 1.5]] {
+
+# Feedthrough replica
+# vcross, the other side's input, couples to vout through a copy of the switch's source and
+# drain wiring with no device beneath, so that it cancels the vin to vout coupling. Being the
+# same metal, it follows that coupling at every corner, which MIM units did not. vout takes
+# the outer strips and lower bar as vin does in the switch, and vcross the inner ones.
+puts "bootstrap_switch: drawing the feedthrough replica"
+dict set devices replica [dict create pitch [geometry xswitch pitch] nf [geometry xswitch nf] \
+    strip_x [strip xswitch 3]]
+foreach k [concat [strips replica even] [strips replica odd]] {
+    set x [strip replica $k]
+    rect metal1 [expr {$x - 0.15}] $replica_y [expr {$x + 0.15}] [expr {$replica_y + $replica_length}]
+}
+set replica_vout [side replica even [expr {$replica_y + 0.45}]]
+side replica odd [expr {$replica_y + 1.25}]
+via {*}$replica_vout via2
+
+# Run vin, vout and vcross down to the port ends on M3
+# vout passes over the replica's first strip and lower bar, as vin does in the switch.
+set vcross_point [list [strip replica 3] [expr {$replica_y + 1.25}]]
+foreach {net point} [list vin $vin_point vout [list [strip xswitch 3] 1.5] vcross $vcross_point] {
     lassign $point x y
     via $x $y via2
-    rect metal3 [expr {$x - 0.15}] -6.6 [expr {$x + 0.15}] $y
-    pin $net metal3 $x -6.4
+    rect metal3 [expr {$x - 0.15}] $port_y [expr {$x + 0.15}] $y
+    pin $net metal3 $x [expr {$port_y + 0.2}]
 }
 
 # Isolated well of the cascode
@@ -325,7 +351,7 @@ rect psc 65.57 -3.15 [expr {$right - 0.07}] -2.85
 rect metal2 26.0 $vdd_y1 $end $vdd_y2
 
 # Ring the cell with substrate ties
-box values -1.0 -5.6 $right 19.6
+box values -1.0 $ring_y $right 19.6
 sg13g2::subconn_guard_draw
 
 # Label the ports and the gate node

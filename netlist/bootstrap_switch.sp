@@ -1,6 +1,6 @@
 * Bootstrapped sampling switch
 
-.subckt bootstrap_switch vin vout sample vdd vss
+.subckt bootstrap_switch vin vout sample vdd vss vcross $ the other side's input, coupled to vout by drawn wiring only
 
 * Sample inverter
 * The edge of samplen sets how fast the gate falls, and so how evenly the switch opens across the input range.

@@ -25,18 +25,11 @@ xlogic clk_logic rst_n comp_p comp_n sample_logic
 xclock clk sample_logic clk_logic clk_comp sample range vdd vss clock_buffer
 
 * Sampling switches
-xswitchp vinp topp sample vdd vss bootstrap_switch
-xswitchn vinn topn sample vdd vss bootstrap_switch
-
-* Cancel the switches' feedthrough
-* The drawn switch couples 4.2 fF from vin to vout through its interleaved source and
-* drain wiring, so an input that moves while the switch is open moves the held top plate
-* by 1.8 mV for each volt of differential step. Two array units from each input to the
-* other side's top plate cancel the differential part. The top plate is the first terminal.
-xfeedthroughp1 topp vinn cap_cmim w=1.16u l=1.16u $ with its twin about 4.4 fF, the switch's own 4.2 fF
-xfeedthroughp2 topp vinn cap_cmim w=1.16u l=1.16u $ second unit, no m= so that each draws its own mismatch
-xfeedthroughn1 topn vinp cap_cmim w=1.16u l=1.16u $ mirror of xfeedthroughp1
-xfeedthroughn2 topn vinp cap_cmim w=1.16u l=1.16u $ mirror of xfeedthroughp2
+* Each switch's vcross takes the other side's input. Its drawn replica couples that input
+* to the top plate as strongly as the switch's own wiring couples its input, so an input
+* that moves while the switches are open barely moves the held difference.
+xswitchp vinp topp sample vdd vss vinn bootstrap_switch
+xswitchn vinn topn sample vdd vss vinp bootstrap_switch
 
 * Comparator
 xcomparator topp topn clk_comp comp_p comp_n vdd vss comparator
