@@ -125,7 +125,7 @@ The comparator and the two bootstrapped switches are drawn, and every bench of t
 converter simulates them as extracted from their layouts (C only). The arrays, drivers
 and clock buffer are schematic netlists with estimated wire loads, and the SAR logic is
 co-simulated through d_cosim. The rows below come from the CI run of ``make test`` at
-commit 84d66ea, which runs ``signoff run`` on all three configurations. The ``sndr``,
+commit 9195fb7, which runs ``signoff run`` on all three configurations. The ``sndr``,
 ``model_agreement``, logic and flow rows need the model, the logic bench and the flow,
 which do not exist yet. They stand in ``signoff/pending``.
 
@@ -140,26 +140,26 @@ which do not exist yet. They stand in ``signoff/pending``.
      - Netlist
    * - ``conversion_typical``, code error on 16 DC steps
      - 1 LSB at tt
-     - 0.019 LSB
+     - 0.165 LSB
      -
      -
      - extracted core
    * - ``conversion``, code error on 16 DC steps
      - 1 LSB
-     - 0.019 LSB
-     - 0.686 LSB
-     - 0.772 LSB
+     - 0.165 LSB
+     - 0.691 LSB
+     - 0.835 LSB
      - extracted core
    * - ``tone_conversion``, code error on 4 tone conversions
      - 1 LSB
-     - 0.565 LSB
-     - 0.686 LSB
-     - 0.768 LSB
+     - 0.391 LSB
+     - 0.646 LSB
+     - 0.666 LSB
      - extracted core
    * - ``dac_cm``, top-plate common mode
      - 20 mV
      - 7.8 mV
-     - 7.9 mV
+     - 7.8 mV
      - 10.9 mV
      - extracted core
    * - ``power``, transistor blocks and reference charge
@@ -172,18 +172,18 @@ which do not exist yet. They stand in ``signoff/pending``.
      - 65 dB
      - 94.8 dB
      - 78.3 dB
-     - 89.4 dB
+     - 89.3 dB
      - extracted core
    * - ``track_sfdr``, both switches alone
      - 65 dB
-     - 98.4 dB
-     - 89.2 dB
-     - 89.5 dB
+     - 98.3 dB
+     - 89.1 dB
+     - 89.4 dB
      - extracted switch
    * - ``comparator_decision``, worst of 30 samples
      - 3.0 ns at ss_1v08_m20
      -
-     - 2.231 ns
+     - 2.228 ns
      -
      - extracted comparator
    * - ``comparator_offset``, sigma of 30 samples
@@ -199,7 +199,8 @@ The comparator rows are stated at ss_1v08_m20, where they hold. The same 30-samp
 the extracted comparator gives an offset sigma of 3.01 mV at tt and 5.54 mV at
 ff_1v32_85, with the worst decision at 0.94 and 0.60 ns (``signoff sim
 signoff/comparator.toml comparator --corner tt``, and ``--corner ff_1v32_85``). These two
-runs are not kept in ``runs/``. At the fast, hot corner the offset sigma is above the
+runs are not kept in ``runs/``, and they used the comparator bench at its earlier 5 ps
+step. At the fast, hot corner the offset sigma is above the
 5 mV that the row allows at ss_1v08_m20.
 
 The power row leaves out the logic, which runs as d_cosim and draws no supply current in

@@ -127,11 +127,12 @@ carries every fix, and no limit of the specification was eased.
      - The agreement run is folded into the converter bench. XSPICE's own tightening of
        trtol is set back to ngspice's default after a side-by-side run, the track bench
        takes a 5 ns largest step, and the three configurations start together.
-     - ``runs/ci_time.txt``, ``runs/xtrtol_tt.txt``. The CI run of commit 84d66ea took
-       24.5 minutes of wall time and 9,913 CPU-seconds on 8 cores, with seven cores for
-       ``signoff/ransca.toml`` and one for each cell. The run of commit da32701 took 30.8
-       minutes and 12,540 CPU-seconds for the same figures, and ``ci_time`` in
-       ``signoff/pending`` keeps the bound open.
+     - ``runs/ci_time.txt``, ``runs/xtrtol_tt.txt``, ``runs/comparator_step_ss.txt``. The
+       comparator bench now takes a 10 ps step and 11 halvings, about half its CPU time.
+       The CI run of commit 9195fb7 took 27.3 minutes of wall time and 10,621 CPU-seconds
+       on 8 cores, with seven cores for ``signoff/ransca.toml`` and one for each cell.
+       Earlier runs took from 24.5 to 30.8 minutes, as other work on the machine moved
+       each deck's CPU time by up to 30%.
    * - R15
      - A fault in ``cdac.tcl`` rebuilt into ``build/`` never reaches the simulated
        ``netlist/cdac.sp``.
@@ -147,9 +148,10 @@ carries every fix, and no limit of the specification was eased.
        bottom plates held by PMOS to vref and by NMOS to ground, so a differential dip
        grew with the code. The drivers' final PMOS are stronger and the splitters run from
        vref.
-     - ``conversion`` rows on the extracted core in CI: 0.019 LSB at tt, 0.686 at
-       ss_1v08_m20 and 0.772 at ff_1v32_85. The aim of 0.5 LSB holds at tt only, and
-       ``code_error_aim`` in ``signoff/pending`` keeps it open.
+     - ``conversion`` rows on the extracted core in CI: 0.165 LSB at tt, 0.691 at
+       ss_1v08_m20 and 0.835 at ff_1v32_85. The aim of 0.5 LSB holds at tt only, three
+       attempts did not reach it at the other corners, and ``code_error_aim`` in
+       ``signoff/pending`` keeps it open.
    * - D2
      - ``dac_cm`` had 3 mV of margin at ss_1v08_m20 and ff_1v32_85, and the dip moved by
        42 mV with the supply.
@@ -157,7 +159,7 @@ carries every fix, and no limit of the specification was eased.
      - Vref-level phase splitters, so the two moves of a weight no longer depend on vdd,
        and weaker pre-driver PMOS on the vref halves of weights 256 and 128, so that the
        NMOS fall on one side meets the PMOS rise on the other.
-     - ``dac_cm`` row on the extracted core in CI: 7.8 mV at tt, 7.9 at ss_1v08_m20 and
+     - ``dac_cm`` row on the extracted core in CI: 7.8 mV at tt, 7.8 at ss_1v08_m20 and
        10.9 at ff_1v32_85. In ``make mc CORNER=ss_1v08_m20`` every sample stays within
        the 20 mV row, and sample 8 reaches 18.5 mV, over the aim of 15 mV.
        ``dac_cm_aim`` in ``signoff/pending`` keeps that sample open.

@@ -55,23 +55,25 @@ Outermost DC steps about 0.48 LSB off at tt
    went from 1.024 to 0.027 LSB.
 
 Code error above the 0.5 LSB aim at the slow and fast corners
-   The CI run of the extracted core gives 0.686 LSB at ss_1v08_m20 and 0.772 LSB at
-   ff_1v32_85 against the project's aim of 0.5 LSB, and the errors grow evenly with the
-   input. The two attempts above (vref splitters with stronger final PMOS, then final
-   PMOS of 16 and 8 um) did not reach the aim there. A four-conversion copy of the
-   converter deck at ss_1v08_m20 showed the cause in part. The own LSB, read from the
-   weight-256 step, is 0.043% larger at plus or minus 0.875 V held than at 0.058 V, and
-   that alone moves the outer codes by 0.2 LSB against the metric. In that deck the held
-   difference falls by about 0.5% of itself while the comparator evaluates and comes back
-   in reset, and about 0.3 mV of it has not come back when weight 256 moves. A deck that
-   drives the same core's controls from sources in place of the logic gave steps within
-   0.006% of each other at 0.84 and 0.06 V, so the level dependence comes with the
-   logic-driven sequence. It has not been isolated further. The third attempt added a
-   reset NMOS that empties the comparator's tail in reset, so that the input pair's gate
-   charge starts each cycle from the same state. In a copy of the extracted comparator
-   netlist the four-conversion deck gave 0.501 LSB against 0.533 LSB without it, and the
-   own LSB still moved by 0.031%. It was not drawn, and ``code_error_aim`` in
-   ``signoff/pending`` keeps the aim open.
+   The CI run of the extracted core at commit 84d66ea gave 0.686 LSB at ss_1v08_m20 and
+   0.772 LSB at ff_1v32_85 against the project's aim of 0.5 LSB, and the errors grow
+   evenly with the input. With the feedthrough replica in place of the MIM units the CI
+   run of commit 9195fb7 gives 0.165, 0.691 and 0.835 LSB at tt, ss_1v08_m20 and
+   ff_1v32_85, with the same even growth. The two attempts above (vref splitters with
+   stronger final PMOS, then final PMOS of 16 and 8 um) did not reach the aim there. A
+   four-conversion copy of the converter deck at ss_1v08_m20 showed the cause in part.
+   The own LSB, read from the weight-256 step, is 0.043% larger at plus or minus 0.875 V
+   held than at 0.058 V, and that alone moves the outer codes by 0.2 LSB against the
+   metric. In that deck the held difference falls by about 0.5% of itself while the
+   comparator evaluates and comes back in reset, and about 0.3 mV of it has not come
+   back when weight 256 moves. A deck that drives the same core's controls from sources
+   in place of the logic gave steps within 0.006% of each other at 0.84 and 0.06 V, so
+   the level dependence comes with the logic-driven sequence. It has not been isolated
+   further. The third attempt added a reset NMOS that empties the comparator's tail in
+   reset, so that the input pair's gate charge starts each cycle from the same state. In
+   a copy of the extracted comparator netlist the four-conversion deck gave 0.501 LSB
+   against 0.533 LSB without it, and the own LSB still moved by 0.031%. It was not
+   drawn, and ``code_error_aim`` in ``signoff/pending`` keeps the aim open.
 
 Driver delay over its budget at the slow corner
    A scratch deck of both arrays and drivers measured 0.30 ns at tt and 0.45 ns at
@@ -232,14 +234,14 @@ clk_b coupled unevenly onto the regeneration nodes
 
 Offset near 1 LSB against the mismatch run of the converter
    ``make mc`` at ss_1v08_m20 missed the 1 LSB code and tone rows in three of eight
-   samples, and five once the feedthrough replica changed the draws. Samples convert up to
-   2.8 LSB off in one direction at every step. The
-   comparator's offset sigma of 1.93 mV is about 1 LSB at the top plates, and the rows
-   take it untrimmed. With about 0.7 LSB of other error at that corner, all eight samples
-   would pass with some confidence only near 0.25 mV. Schematic runs of the comparator
-   bench (30 samples at ss_1v08_m20, mismatch on some devices only) split the offset into
-   1.94 mV from the input pair and 0.83 mV from the cross-coupled pairs. Three attempts
-   followed, on the schematic with the same draws.
+   samples, and five once the feedthrough replica changed the draws. Samples convert up
+   to 2.8 LSB off in one direction at every step. The comparator's offset sigma of 1.93
+   mV is about 1 LSB at the top plates, and the rows take it untrimmed. With about 0.7
+   LSB of other error at that corner, all eight samples would pass with some confidence
+   only near 0.25 mV. Schematic runs of the comparator bench (30 samples at ss_1v08_m20,
+   mismatch on some devices only) split the offset into 1.94 mV from the input pair and
+   0.83 mV from the cross-coupled pairs. Three attempts followed, on the schematic with
+   the same draws.
 
    .. list-table::
       :header-rows: 1

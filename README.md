@@ -40,14 +40,14 @@ table.
 
 | Row | Limit | tt | ss_1v08_m20 | ff_1v32_85 | Netlist | Run |
 |---|---|---|---|---|---|---|
-| `conversion_typical`, code error on 16 DC steps | 1 LSB at tt | 0.019 LSB | | | extracted core | CI |
-| `conversion`, code error on 16 DC steps | 1 LSB | 0.019 LSB | 0.686 LSB | 0.772 LSB | extracted core | CI |
-| `tone_conversion`, code error on 4 tone conversions | 1 LSB | 0.565 LSB | 0.686 LSB | 0.768 LSB | extracted core | CI |
-| `dac_cm`, top-plate common mode through a conversion | 20 mV | 7.8 mV | 7.9 mV | 10.9 mV | extracted core | CI |
+| `conversion_typical`, code error on 16 DC steps | 1 LSB at tt | 0.165 LSB | | | extracted core | CI |
+| `conversion`, code error on 16 DC steps | 1 LSB | 0.165 LSB | 0.691 LSB | 0.835 LSB | extracted core | CI |
+| `tone_conversion`, code error on 4 tone conversions | 1 LSB | 0.391 LSB | 0.646 LSB | 0.666 LSB | extracted core | CI |
+| `dac_cm`, top-plate common mode through a conversion | 20 mV | 7.8 mV | 7.8 mV | 10.9 mV | extracted core | CI |
 | `power`, transistor blocks and reference charge | 250 uW at tt | 80.1 uW | 70.6 uW | 94.2 uW | extracted core | CI |
-| `track_sfdr`, analog core with the DAC at rest | 65 dB | 94.8 dB | 78.3 dB | 89.4 dB | extracted core | CI |
-| `track_sfdr`, both switches alone | 65 dB | 98.4 dB | 89.2 dB | 89.5 dB | extracted switch | CI |
-| `comparator_decision`, worst of 30 samples | 3.0 ns at ss_1v08_m20 | | 2.231 ns | | extracted comparator | CI |
+| `track_sfdr`, analog core with the DAC at rest | 65 dB | 94.8 dB | 78.3 dB | 89.3 dB | extracted core | CI |
+| `track_sfdr`, both switches alone | 65 dB | 98.3 dB | 89.1 dB | 89.4 dB | extracted switch | CI |
+| `comparator_decision`, worst of 30 samples | 3.0 ns at ss_1v08_m20 | | 2.228 ns | | extracted comparator | CI |
 | `comparator_offset`, sigma of 30 samples | 5 mV at ss_1v08_m20 | | 1.934 mV | | extracted comparator | CI |
 | `comparator_offset_stretch` | 3 mV at ss_1v08_m20 | | 1.934 mV | | extracted comparator | CI |
 
@@ -55,16 +55,15 @@ Power is judged at tt only, and the other two corners are shown for reference. T
 comparator rows come out the same in `signoff/ransca.toml` and in
 `signoff/comparator.toml`. `track_sfdr` is judged on the analog core with its DAC at rest in
 `signoff/ransca.toml` and on the two switches alone in `signoff/bootstrap_switch.toml`. The conversion rows judge each code against the ideal transfer with no
-allowance for offset. `make mc CORNER=ss_1v08_m20` finds three of eight mismatch samples
-over the code and tone rows, most likely from the untrimmed comparator offset, and
-`signoff/pending` lists them.
+allowance for offset. `make mc CORNER=ss_1v08_m20` finds five of eight mismatch samples
+over the code row and four over the tone row, most likely from the untrimmed comparator
+offset, and `signoff/pending` lists them.
 
-The figures come from the CI run of commit 84d66ea, which has the same netlists, benches
-and configurations as this one. That run took 24.5 minutes of wall time and 9,913
-CPU-seconds on 8 cores. The CI run of commit da32701 gave the same figures but took
-30.8 minutes and 12,540 CPU-seconds, because every deck ran about 30% slower, and so it
-missed both the 30-minute aim and the 12,000 CPU-second bound (`runs/ci_time.txt`).
-`ci_time` in `signoff/pending` keeps that open.
+The figures come from the CI run of commit 9195fb7, which has the same netlists, benches
+and configurations as this one. That run took 27.3 minutes of wall time and 10,621
+CPU-seconds on 8 cores (`runs/ci_time.txt`). Earlier runs on the same machine took from
+24.5 to 30.8 minutes, because other work on the machine moved each deck's CPU time by up
+to 30%.
 
 Rows not yet met, parts not yet built and the planted faults still to come are listed in
 `signoff/pending`, which CI prints.
@@ -74,7 +73,7 @@ Rows not yet met, parts not yet built and the planted faults still to come are l
 | Cell | Size | Area | DRC | LVS | Wiring from extraction |
 |---|---|---|---|---|---|
 | `comparator` | 35.7 by 15.4 um | 550.2 um² | 0 errors | match | 88.7 fF |
-| `bootstrap_switch` (placed twice) | 110 by 26 um | 2915.8 um² | 0 errors | match | 172.5 fF |
+| `bootstrap_switch` (placed twice) | 110 by 30 um | 3341.3 um² | 0 errors | match | 177.8 fF |
 
 The layouts are drawn by `layout/comparator.tcl` and `layout/bootstrap_switch.tcl`
 (Magic Tcl, the kit's device generators) and pictured in `doc/`. The project's own rule
