@@ -84,7 +84,8 @@ tt and ss_1v08_m20, 10.8 mV at ff_1v32_85 and 10.3 mV at the crossings.
 Each switch couples its input to its top plate by 4.28 fF of drawn wiring, so an input
 that moves while the switches are open would move the held difference. Each switch also
 carries a replica of that wiring with no device beneath, which couples the other side's
-input (``vcross``) to the same top plate by 4.29 fF. Both are wiring, so the
+input (``vcross``) to the same top plate by 4.29 fF. Both figures come from the
+extracted netlist of the switch (``make extract``, C only). Both are wiring, so the
 cancellation follows the feedthrough over the capacitance corners.
 
 The delays and dips in this section come from ``make blocks`` (the ``drivers`` and

@@ -136,7 +136,8 @@ Array superposition over its budget at two crossings
    -0.048 and +0.101 LSB at ss_1v32_m20, ff_1v08_85, ss_1v08_85, ss_bcs_1v08_m20 and
    ff_wcs_1v32_85 (``signoff sim bench/crossings.toml drivers``, comparator and switches
    extracted). The switch grew from 2916 to 3341 um², and its track SFDR stayed at
-   98.3 dB at tt and 89.1 dB at ss_1v08_m20.
+   98.3 dB at tt and 89.1 dB at ss_1v08_m20 (``signoff sim signoff/bootstrap_switch.toml
+   track``, extracted switch).
 
 Testbenches
 -----------
