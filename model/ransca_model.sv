@@ -1,0 +1,236 @@
+// RANSCA real-number model
+
+// The analog core as equations around the real SAR logic. Each side holds
+//   V_rest = F(v_in) + delta
+// where F is the cubic fitted to the transistor hold sweep and delta is what the
+// mismatch of the two range halves adds. During a conversion each top plate moves by
+//   V_top = V_rest + sum_k c_k * dV_k
+// where c_k is a half's weight (its capacitance over the side's total) and dV_k the
+// move of its bottom plate from rest. The comparator decides on
+//   V_top,p - V_top,n - V_offset + noise.
+// All parameters come from a file named by +parameters=FILE, one "name value" a line.
+// The model runs in Icarus Verilog (iverilog -g2012).
+
+`timescale 1ps / 1fs
+
+module ransca_model (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  real        vinp,
+    input  real        vinn,
+    output logic [9:0] code,
+    output logic       valid,
+    output logic       sample
+);
+
+    localparam real BOLTZMANN = 1.380649e-23;
+    localparam int HALVES = 9;
+
+    // Block figures
+    real vref;
+    real temperature_c;
+    real total_capacitance;
+    real weight_ref [HALVES];
+    real weight_ground [HALVES];
+    real hold_p [4];
+    real hold_n [4];
+    real comparator_offset;
+    real comparator_noise;
+    real unit_area_um2;
+    real aperture_ps;
+
+    // Switches of the run
+    int  mismatch_on;
+    int  noise_on;
+    int  mismatch_seed;
+    int  noise_seed;
+
+    // Weights of each side after mismatch
+    real weight_ref_p [HALVES];
+    real weight_ground_p [HALVES];
+    real weight_ref_n [HALVES];
+    real weight_ground_n [HALVES];
+
+    // Held values at rest
+    real rest_p;
+    real rest_n;
+
+    // Logic nets
+    logic       comp_p;
+    logic       comp_n;
+    logic [8:0] dac_down;
+    logic [8:0] dac_up;
+
+    // Draw a standard normal number
+    // Box-Muller on the simulator's seeded generator, so that a seed repeats a run.
+    function automatic real gaussian(inout int seed);
+        real first;
+        real second;
+        first = (real'($unsigned($random(seed)) % 32'd2147483647) + 1.0) / 2147483648.0;
+        second = real'($unsigned($random(seed)) % 32'd2147483647) / 2147483648.0;
+        return $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
+    endfunction
+
+    // Evaluate a held-value cubic
+    // The fit is in the input's distance from the 0.5 V common mode.
+    function automatic real cubic(input real coefficients [4], input real input_volts);
+        real x;
+        x = input_volts - 0.5;
+        return coefficients[0] + x * (coefficients[1] + x * (coefficients[2] + x * coefficients[3]));
+    endfunction
+
+    // Read the parameter file
+    task automatic read_parameters(input string path);
+        int    file;
+        int    count;
+        int    index;
+        string name;
+        real   value;
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "ransca_model: cannot open the parameter file %s", path);
+        count = 0;
+        while (!$feof(file)) begin
+            if ($fscanf(file, "%s %f\n", name, value) == 2) begin
+                count = count + 1;
+                if (name == "vref")                   vref = value;
+                else if (name == "temperature_c")     temperature_c = value;
+                else if (name == "total_capacitance") total_capacitance = value;
+                else if (name == "comparator_offset") comparator_offset = value;
+                else if (name == "comparator_noise")  comparator_noise = value;
+                else if (name == "unit_area_um2")     unit_area_um2 = value;
+                else if (name == "aperture_ps")       aperture_ps = value;
+                else if (name.substr(0, 6) == "hold_p_") hold_p[name.substr(7, 7).atoi()] = value;
+                else if (name.substr(0, 6) == "hold_n_") hold_n[name.substr(7, 7).atoi()] = value;
+                else if (name.substr(0, 6) == "weight_") begin
+                    index = $clog2(name.substr(7, name.len() - 2).atoi());
+                    if (name.substr(name.len() - 1, name.len() - 1) == "r") weight_ref[index] = value;
+                    else weight_ground[index] = value;
+                end
+                else $fatal(1, "ransca_model: unknown parameter %s in %s", name, path);
+            end else begin
+                $fatal(1, "ransca_model: unreadable line in %s", path);
+            end
+        end
+        $fclose(file);
+        if (count != 35) $fatal(1, "ransca_model: %0d parameters in %s, 35 expected", count, path);
+    endtask
+
+    // Draw each half's mismatch
+    // Every unit has a sigma of 1% over the square root of its area in um2 (cap_cmim
+    // matching), so a half of n units has that sigma over sqrt(n). The total under each
+    // top plate moves with the halves' errors, so all weights are renormalised.
+    task automatic draw_mismatch(output real ref_weights [HALVES], output real ground_weights [HALVES]);
+        real unit_sigma;
+        real ref_scale [HALVES];
+        real ground_scale [HALVES];
+        real total_change;
+        unit_sigma = 0.01 / $sqrt(unit_area_um2);
+        total_change = 0.0;
+        for (int k = 0; k < HALVES; k++) begin
+            ref_scale[k] = 1.0;
+            ground_scale[k] = 1.0;
+            if (mismatch_on != 0) begin
+                ref_scale[k] = 1.0 + unit_sigma / $sqrt(real'(1 << k)) * gaussian(mismatch_seed);
+                ground_scale[k] = 1.0 + unit_sigma / $sqrt(real'(1 << k)) * gaussian(mismatch_seed);
+            end
+            total_change = total_change + weight_ref[k] * (ref_scale[k] - 1.0)
+                + weight_ground[k] * (ground_scale[k] - 1.0);
+        end
+        for (int k = 0; k < HALVES; k++) begin
+            ref_weights[k] = weight_ref[k] * ref_scale[k] / (1.0 + total_change);
+            ground_weights[k] = weight_ground[k] * ground_scale[k] / (1.0 + total_change);
+        end
+    endtask
+
+    // Set up the run
+    initial begin
+        string path;
+        if (!$value$plusargs("parameters=%s", path)) $fatal(1, "ransca_model: no +parameters=FILE");
+        if (!$value$plusargs("mismatch=%d", mismatch_on)) mismatch_on = 1;
+        if (!$value$plusargs("noise=%d", noise_on)) noise_on = 1;
+        if (!$value$plusargs("mismatch_seed=%d", mismatch_seed)) mismatch_seed = 1;
+        if (!$value$plusargs("noise_seed=%d", noise_seed)) noise_seed = 2;
+        read_parameters(path);
+        draw_mismatch(weight_ref_p, weight_ground_p);
+        draw_mismatch(weight_ref_n, weight_ground_n);
+        rest_p = 0.5;
+        rest_n = 0.5;
+        comp_p = 1'b0;
+    end
+
+    // Hold each side
+    // The switches open an aperture delay after sample falls. The range halves then
+    // return to rest, which leaves F(v), and their mismatch adds
+    //   delta = (c32r + c32g - c32r' - c32g') v + (c32r' - c32r) VREF.
+    // kT/C noise of the whole sampled capacitance adds to each side.
+    always @(negedge sample) begin
+        real held_p;
+        real held_n;
+        real kt_c;
+        #(aperture_ps);
+        held_p = vinp;
+        held_n = vinn;
+        rest_p = cubic(hold_p, held_p)
+            + (weight_ref[5] + weight_ground[5] - weight_ref_p[5] - weight_ground_p[5]) * held_p
+            + (weight_ref_p[5] - weight_ref[5]) * vref;
+        rest_n = cubic(hold_n, held_n)
+            + (weight_ref[5] + weight_ground[5] - weight_ref_n[5] - weight_ground_n[5]) * held_n
+            + (weight_ref_n[5] - weight_ref[5]) * vref;
+        if (noise_on != 0) begin
+            kt_c = $sqrt(BOLTZMANN * (temperature_c + 273.15) / total_capacitance);
+            rest_p = rest_p + kt_c * gaussian(noise_seed);
+            rest_n = rest_n + kt_c * gaussian(noise_seed);
+        end
+    end
+
+    // Move the top plates
+    // P side: dac_down takes the vref half to ground, dac_up the ground half to vref.
+    // N side: the same registers drive the other halves.
+    function automatic real top_p();
+        real top;
+        top = rest_p;
+        for (int k = 0; k < HALVES; k++) begin
+            if (dac_down[k]) top = top - weight_ref_p[k] * vref;
+            if (dac_up[k])   top = top + weight_ground_p[k] * vref;
+        end
+        return top;
+    endfunction
+
+    function automatic real top_n();
+        real top;
+        top = rest_n;
+        for (int k = 0; k < HALVES; k++) begin
+            if (dac_down[k]) top = top + weight_ground_n[k] * vref;
+            if (dac_up[k])   top = top - weight_ref_n[k] * vref;
+        end
+        return top;
+    endfunction
+
+    // Decide on the rising edge
+    // The comparator evaluates while clk is high and its latch holds through the low
+    // phase, so the logic reads the decision on the falling edge.
+    always @(posedge clk) begin
+        real difference;
+        if (!sample) begin
+            difference = top_p() - top_n() - comparator_offset;
+            if (noise_on != 0) difference = difference + comparator_noise * gaussian(noise_seed);
+            comp_p <= (difference > 0.0);
+        end
+    end
+
+    assign comp_n = !comp_p;
+
+    // SAR logic
+    sar_logic logic_core (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .comp_p  (comp_p),
+        .comp_n  (comp_n),
+        .sample  (sample),
+        .dac_down(dac_down),
+        .dac_up  (dac_up),
+        .code    (code),
+        .valid   (valid)
+    );
+
+endmodule
