@@ -25,6 +25,8 @@ module ransca_model (
 
     localparam real BOLTZMANN = 1.380649e-23;
     localparam int HALVES = 9;
+    localparam int PARAMETERS = 33;
+    localparam real UNSET = -1.0e300;
 
     // Block figures
     real vref;
@@ -63,20 +65,38 @@ module ransca_model (
 
     // Draw a standard normal number
     // Box-Muller on the simulator's seeded generator, so that a seed repeats a run.
-    function automatic real gaussian(inout int seed);
+    // Icarus takes only input ports on a function, so each stream has its own function.
+    function automatic real normal(input int first_draw, input int second_draw);
         real first;
         real second;
-        first = (real'($unsigned($random(seed)) % 32'd2147483647) + 1.0) / 2147483648.0;
-        second = real'($unsigned($random(seed)) % 32'd2147483647) / 2147483648.0;
+        first = (real'($unsigned(first_draw) % 32'd2147483647) + 1.0) / 2147483648.0;
+        second = real'($unsigned(second_draw) % 32'd2147483647) / 2147483648.0;
         return $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
+    endfunction
+
+    function real mismatch_normal();
+        int first_draw;
+        int second_draw;
+        first_draw = $random(mismatch_seed);
+        second_draw = $random(mismatch_seed);
+        return normal(first_draw, second_draw);
+    endfunction
+
+    function real noise_normal();
+        int first_draw;
+        int second_draw;
+        first_draw = $random(noise_seed);
+        second_draw = $random(noise_seed);
+        return normal(first_draw, second_draw);
     endfunction
 
     // Evaluate a held-value cubic
     // The fit is in the input's distance from the 0.5 V common mode.
-    function automatic real cubic(input real coefficients [4], input real input_volts);
+    function automatic real cubic(input real c0, input real c1, input real c2, input real c3,
+                                  input real input_volts);
         real x;
         x = input_volts - 0.5;
-        return coefficients[0] + x * (coefficients[1] + x * (coefficients[2] + x * coefficients[3]));
+        return c0 + x * (c1 + x * (c2 + x * c3));
     endfunction
 
     // Read the parameter file
@@ -84,10 +104,29 @@ module ransca_model (
         int    file;
         int    count;
         int    index;
+        int    weight;
+        string side;
         string name;
         real   value;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "ransca_model: cannot open the parameter file %s", path);
+
+        // Mark every parameter unset
+        vref = UNSET;
+        temperature_c = UNSET;
+        total_capacitance = UNSET;
+        comparator_offset = UNSET;
+        comparator_noise = UNSET;
+        unit_area_um2 = UNSET;
+        aperture_ps = UNSET;
+        for (int k = 0; k < 4; k++) begin
+            hold_p[k] = UNSET;
+            hold_n[k] = UNSET;
+        end
+        for (int k = 0; k < HALVES; k++) begin
+            weight_ref[k] = UNSET;
+            weight_ground[k] = UNSET;
+        end
         count = 0;
         while (!$feof(file)) begin
             if ($fscanf(file, "%s %f\n", name, value) == 2) begin
@@ -99,12 +138,13 @@ module ransca_model (
                 else if (name == "comparator_noise")  comparator_noise = value;
                 else if (name == "unit_area_um2")     unit_area_um2 = value;
                 else if (name == "aperture_ps")       aperture_ps = value;
-                else if (name.substr(0, 6) == "hold_p_") hold_p[name.substr(7, 7).atoi()] = value;
-                else if (name.substr(0, 6) == "hold_n_") hold_n[name.substr(7, 7).atoi()] = value;
-                else if (name.substr(0, 6) == "weight_") begin
-                    index = $clog2(name.substr(7, name.len() - 2).atoi());
-                    if (name.substr(name.len() - 1, name.len() - 1) == "r") weight_ref[index] = value;
-                    else weight_ground[index] = value;
+                else if ($sscanf(name, "hold_p_%d", index) == 1) hold_p[index] = value;
+                else if ($sscanf(name, "hold_n_%d", index) == 1) hold_n[index] = value;
+                else if ($sscanf(name, "weight_%d%s", weight, side) == 2) begin
+                    index = $clog2(weight);
+                    if (side == "r") weight_ref[index] = value;
+                    else if (side == "g") weight_ground[index] = value;
+                    else $fatal(1, "ransca_model: unknown half %s in %s", name, path);
                 end
                 else $fatal(1, "ransca_model: unknown parameter %s in %s", name, path);
             end else begin
@@ -112,47 +152,63 @@ module ransca_model (
             end
         end
         $fclose(file);
-        if (count != 35) $fatal(1, "ransca_model: %0d parameters in %s, 35 expected", count, path);
+        if (count != PARAMETERS) $fatal(1, "ransca_model: %0d parameters in %s, %0d expected", count, path, PARAMETERS);
+
+        // Refuse a file that leaves a parameter unset
+        // A repeated name counts twice, so it also leaves one unset.
+        if (vref == UNSET || temperature_c == UNSET || total_capacitance == UNSET
+            || comparator_offset == UNSET || comparator_noise == UNSET
+            || unit_area_um2 == UNSET || aperture_ps == UNSET)
+            $fatal(1, "ransca_model: a block figure is missing from %s", path);
+        for (int k = 0; k < 4; k++)
+            if (hold_p[k] == UNSET || hold_n[k] == UNSET)
+                $fatal(1, "ransca_model: hold coefficient %0d is missing from %s", k, path);
+        for (int k = 0; k < HALVES; k++)
+            if (weight_ref[k] == UNSET || weight_ground[k] == UNSET)
+                $fatal(1, "ransca_model: weight %0d is missing from %s", 1 << k, path);
     endtask
 
-    // Draw each half's mismatch
+    // Draw one half's mismatch
     // Every unit has a sigma of 1% over the square root of its area in um2 (cap_cmim
-    // matching), so a half of n units has that sigma over sqrt(n). The total under each
-    // top plate moves with the halves' errors, so all weights are renormalised.
-    task automatic draw_mismatch(output real ref_weights [HALVES], output real ground_weights [HALVES]);
-        real unit_sigma;
-        real ref_scale [HALVES];
-        real ground_scale [HALVES];
-        real total_change;
-        unit_sigma = 0.01 / $sqrt(unit_area_um2);
-        total_change = 0.0;
-        for (int k = 0; k < HALVES; k++) begin
-            ref_scale[k] = 1.0;
-            ground_scale[k] = 1.0;
-            if (mismatch_on != 0) begin
-                ref_scale[k] = 1.0 + unit_sigma / $sqrt(real'(1 << k)) * gaussian(mismatch_seed);
-                ground_scale[k] = 1.0 + unit_sigma / $sqrt(real'(1 << k)) * gaussian(mismatch_seed);
-            end
-            total_change = total_change + weight_ref[k] * (ref_scale[k] - 1.0)
-                + weight_ground[k] * (ground_scale[k] - 1.0);
-        end
-        for (int k = 0; k < HALVES; k++) begin
-            ref_weights[k] = weight_ref[k] * ref_scale[k] / (1.0 + total_change);
-            ground_weights[k] = weight_ground[k] * ground_scale[k] / (1.0 + total_change);
-        end
-    endtask
+    // matching), so a half of 2^k units has that sigma over 2^(k/2).
+    function real mismatch_scale(input int k);
+        if (mismatch_on == 0) return 1.0;
+        return 1.0 + 0.01 / $sqrt(unit_area_um2) / $sqrt(real'(1 << k)) * mismatch_normal();
+    endfunction
 
     // Set up the run
     initial begin
         string path;
+        real   change_p;
+        real   change_n;
         if (!$value$plusargs("parameters=%s", path)) $fatal(1, "ransca_model: no +parameters=FILE");
         if (!$value$plusargs("mismatch=%d", mismatch_on)) mismatch_on = 1;
         if (!$value$plusargs("noise=%d", noise_on)) noise_on = 1;
         if (!$value$plusargs("mismatch_seed=%d", mismatch_seed)) mismatch_seed = 1;
         if (!$value$plusargs("noise_seed=%d", noise_seed)) noise_seed = 2;
         read_parameters(path);
-        draw_mismatch(weight_ref_p, weight_ground_p);
-        draw_mismatch(weight_ref_n, weight_ground_n);
+
+        // Draw each side's halves
+        // The total under each top plate moves with the halves' errors, so all weights
+        // of a side are renormalised.
+        for (int k = 0; k < HALVES; k++) begin
+            weight_ref_p[k] = weight_ref[k] * mismatch_scale(k);
+            weight_ground_p[k] = weight_ground[k] * mismatch_scale(k);
+            weight_ref_n[k] = weight_ref[k] * mismatch_scale(k);
+            weight_ground_n[k] = weight_ground[k] * mismatch_scale(k);
+        end
+        change_p = 0.0;
+        change_n = 0.0;
+        for (int k = 0; k < HALVES; k++) begin
+            change_p = change_p + weight_ref_p[k] + weight_ground_p[k] - weight_ref[k] - weight_ground[k];
+            change_n = change_n + weight_ref_n[k] + weight_ground_n[k] - weight_ref[k] - weight_ground[k];
+        end
+        for (int k = 0; k < HALVES; k++) begin
+            weight_ref_p[k] = weight_ref_p[k] / (1.0 + change_p);
+            weight_ground_p[k] = weight_ground_p[k] / (1.0 + change_p);
+            weight_ref_n[k] = weight_ref_n[k] / (1.0 + change_n);
+            weight_ground_n[k] = weight_ground_n[k] / (1.0 + change_n);
+        end
         rest_p = 0.5;
         rest_n = 0.5;
         comp_p = 1'b0;
@@ -170,16 +226,16 @@ module ransca_model (
         #(aperture_ps);
         held_p = vinp;
         held_n = vinn;
-        rest_p = cubic(hold_p, held_p)
+        rest_p = cubic(hold_p[0], hold_p[1], hold_p[2], hold_p[3], held_p)
             + (weight_ref[5] + weight_ground[5] - weight_ref_p[5] - weight_ground_p[5]) * held_p
             + (weight_ref_p[5] - weight_ref[5]) * vref;
-        rest_n = cubic(hold_n, held_n)
+        rest_n = cubic(hold_n[0], hold_n[1], hold_n[2], hold_n[3], held_n)
             + (weight_ref[5] + weight_ground[5] - weight_ref_n[5] - weight_ground_n[5]) * held_n
             + (weight_ref_n[5] - weight_ref[5]) * vref;
         if (noise_on != 0) begin
             kt_c = $sqrt(BOLTZMANN * (temperature_c + 273.15) / total_capacitance);
-            rest_p = rest_p + kt_c * gaussian(noise_seed);
-            rest_n = rest_n + kt_c * gaussian(noise_seed);
+            rest_p = rest_p + kt_c * noise_normal();
+            rest_n = rest_n + kt_c * noise_normal();
         end
     end
 
@@ -213,7 +269,7 @@ module ransca_model (
         real difference;
         if (!sample) begin
             difference = top_p() - top_n() - comparator_offset;
-            if (noise_on != 0) difference = difference + comparator_noise * gaussian(noise_seed);
+            if (noise_on != 0) difference = difference + comparator_noise * noise_normal();
             comp_p <= (difference > 0.0);
         end
     end
