@@ -31,6 +31,9 @@ test-scripts:
 	tclsh tests/measure_test.tcl
 	tclsh tests/post_test.tcl
 	tclsh tests/place_test.tcl
+	tclsh tests/spectrum_test.tcl
+	tclsh tests/linearity_test.tcl
+	tclsh tests/model_test.tcl
 	$(PYTHON_EXE) tests/layout_rules_test.py
 
 # Run the three configurations together

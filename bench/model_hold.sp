@@ -4,7 +4,7 @@ Held-value sweep for the model
 * netlist after this title and fills each placeholder. The core tracks one differential level
 * a conversion with the logic's timing and the DAC at rest, and each top plate is read
 * just before the first comparison would start.
-.include "@ROOT@/netlist/ransca.sp"
+.include "$ROOT/netlist/ransca.sp"
 
 .param period='100n/13'
 

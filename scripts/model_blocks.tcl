@@ -27,16 +27,35 @@ proc model_blocks::read_file {path} {
     return $text
 }
 
+# Inline the project's own includes
+# Every $ROOT becomes the project root, and each .include of a file under the root is
+# replaced by that file's text, as signoff does for its decks. The d_cosim model path of
+# the logic needs the first, and ngspice would not expand it there.
+proc model_blocks::inline {text {depth 0}} {
+    variable root
+    if {$depth > 8} {
+        error "model_blocks: includes nest deeper than 8 files"
+    }
+    set lines {}
+    foreach line [split [string map [list {$ROOT} $root] $text] \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> path]
+                && [string first "$root/" $path] == 0} {
+            lappend lines "* $line" [inline [read_file $path] [expr {$depth + 1}]]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
 # Build a run deck from a template
 # The template's first line stays the title. The header and the netlist follow it, and
 # every @NAME@ takes its value from the map.
 proc model_blocks::deck {template header netlist map} {
-    variable root
     set text [read_file $template]
     set lines [split $text \n]
     set title [lindex $lines 0]
-    set body [join [lrange $lines 1 end] \n]
-    set body [string map [concat [list @ROOT@ $root] $map] $body]
+    set body [string map $map [inline [join [lrange $lines 1 end] \n]]]
     if {[regexp {@[A-Z_]+@} $body placeholder]} {
         error "model_blocks: $template leaves $placeholder unfilled"
     }
@@ -48,7 +67,7 @@ proc model_blocks::deck {template header netlist map} {
 # and sets one thread. The kit's own .spiceinit names the kit by $PDK, which may name
 # another kit here, so the model files are listed from PDK_ROOT. Returns a channel that
 # gives the run's exit status when the run ends.
-proc model_blocks::start {folder deck_text} {
+proc model_blocks::start {folder deck_text {init {}}} {
     global env
     file mkdir $folder
     set handle [open [file join $folder run.sp] w]
@@ -64,6 +83,9 @@ proc model_blocks::start {folder deck_text} {
         puts $handle "osdi '$model'"
     }
     puts $handle "set num_threads=1"
+    foreach line $init {
+        puts $handle $line
+    }
     close $handle
     set script "cd '$folder' && ngspice -b run.sp > run.log 2>&1; echo \$?"
     return [open |[list sh -c $script] r]
@@ -409,4 +431,50 @@ proc model_blocks::collect {corner runs} {
         }
     }
     return $parameters
+}
+
+# Read a code file
+# One code a line; lines that start with # are the writer's header.
+proc model_blocks::read_codes {path} {
+    set codes {}
+    set line_number 0
+    foreach line [split [read_file $path] \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(0|[1-9][0-9]*)$} $line] || $line > 1023} {
+            error "model_blocks: $path line $line_number holds '$line', not a 10-bit code"
+        }
+        lappend codes [scan $line %d]
+    }
+    return $codes
+}
+
+# Transistor codes of the DC steps
+# converter_post prints one line a conversion, the steps before the tone.
+proc model_blocks::step_codes {output steps} {
+    set codes {}
+    foreach line [split $output \n] {
+        if {[regexp {^conversion\s+\d+: step, .* code\s+(\d+),} $line -> code]} {
+            lappend codes [scan $code %d]
+        }
+    }
+    if {[llength $codes] != $steps} {
+        error "model_blocks: converter_post gave [llength $codes] step codes, $steps expected"
+    }
+    return $codes
+}
+
+# Largest code difference
+proc model_blocks::worst_difference {first second} {
+    if {[llength $first] == 0 || [llength $first] != [llength $second]} {
+        error "model_blocks: [llength $first] codes against [llength $second]"
+    }
+    set worst 0
+    foreach a $first b $second {
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    return $worst
 }

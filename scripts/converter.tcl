@@ -1,0 +1,60 @@
+# Converter bench
+
+# The signoff command of the converter bench. It runs bench/converter.sp, the plain deck
+# that make sim also runs, through the corner's header and cells netlist, starts the
+# model's block runs beside it, and then runs the model on the same 16 DC steps without
+# mismatch or noise. It prints the deck's figures and model_error_lsb, the largest code
+# difference between the model and the transistors.
+#   tclsh scripts/converter.tcl
+# signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_TEMP
+# and SIGNOFF_VREF.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model_blocks.tcl]
+source [file join $root scripts model_run.tcl]
+
+if {[catch {
+    # Start the converter deck and the block runs
+    set corner [model_blocks::corner]
+    set folder [file normalize [dict get $corner folder]]
+    puts "converter: corner [dict get $corner name], runs in $folder"
+    set deck [model_blocks::deck [file join $root bench converter.sp] \
+        [dict get $corner header] [dict get $corner netlist] {}]
+    set converter [model_blocks::start $folder $deck {"set xtrtol=7"}]
+    puts "converter: converter deck started"
+    set runs [model_blocks::start_all [dict replace $corner folder [file join $folder model]]]
+
+    # Write the model's parameters
+    set parameters [model_blocks::collect $corner $runs]
+    set parameter_file [file join $folder model_parameters.txt]
+    model_blocks::write_parameters $parameter_file $parameters
+    puts "converter: model parameters written to $parameter_file"
+
+    # Convert the steps with the model
+    # The agreement row takes the model without mismatch or noise.
+    set program [model_run::compile [file join $folder model]]
+    set model_file [file join $folder model_step_codes.txt]
+    model_run::run $program $parameter_file $model_file \
+        [list +mode=steps +levels=[file join $root tests cases dc_levels.txt] +mismatch=0 +noise=0]
+    set model_codes [model_blocks::read_codes $model_file]
+
+    # Wait for the converter
+    model_blocks::finish $converter $folder
+    puts "converter: converter deck done"
+    set post [exec tclsh [file join $root scripts converter_post.tcl] [file join $folder converter.data] 2>@1]
+    set transistor_codes [model_blocks::step_codes $post [llength $model_codes]]
+    set worst [model_blocks::worst_difference $model_codes $transistor_codes]
+} message]} {
+    puts stderr "converter: $message"
+    exit 1
+}
+
+# Print the codes side by side
+puts $post
+set index 0
+foreach model_code $model_codes transistor_code $transistor_codes {
+    puts [format "step %2d: transistors %4d, model %4d, difference %+d" \
+        $index $transistor_code $model_code [expr {$model_code - $transistor_code}]]
+    incr index
+}
+puts "model_error_lsb = $worst"
