@@ -38,12 +38,21 @@ if {[catch {
         [list +mode=steps +levels=[file join $root tests cases dc_levels.txt] +mismatch=0 +noise=0]
     set model_codes [model_blocks::read_codes $model_file]
 
+    # Convert the steps without the front end
+    set ideal_file [file join $folder model_parameters_ideal_front_end.txt]
+    model_blocks::write_parameters $ideal_file [model_blocks::ideal_front_end $parameters]
+    set ideal_codes_file [file join $folder model_step_codes_ideal_front_end.txt]
+    model_run::run $program $ideal_file $ideal_codes_file \
+        [list +mode=steps +levels=[file join $root tests cases dc_levels.txt] +mismatch=0 +noise=0]
+    set ideal_codes [model_blocks::read_codes $ideal_codes_file]
+
     # Wait for the converter
     model_blocks::finish $converter $folder
     puts "converter: converter deck done"
     set post [exec tclsh [file join $root scripts converter_post.tcl] [file join $folder converter.data] 2>@1]
     set transistor_codes [model_blocks::step_codes $post [llength $model_codes]]
     set worst [model_blocks::worst_difference $model_codes $transistor_codes]
+    set ideal_worst [model_blocks::worst_difference $ideal_codes $transistor_codes]
 } message]} {
     puts stderr "converter: $message"
     exit 1
@@ -52,9 +61,12 @@ if {[catch {
 # Print the codes side by side
 puts $post
 set index 0
-foreach model_code $model_codes transistor_code $transistor_codes {
-    puts [format "step %2d: transistors %4d, model %4d, difference %+d" \
-        $index $transistor_code $model_code [expr {$model_code - $transistor_code}]]
+foreach model_code $model_codes transistor_code $transistor_codes ideal_code $ideal_codes {
+    puts [format "step %2d: transistors %4d, model %4d (%+d), model without its front end %4d (%+d)" \
+        $index $transistor_code $model_code [expr {$model_code - $transistor_code}] \
+        $ideal_code [expr {$ideal_code - $transistor_code}]]
     incr index
 }
+puts "converter: model_error_ideal_front_end_lsb is the agreement of a model that converts the input itself"
+puts "model_error_ideal_front_end_lsb = $ideal_worst"
 puts "model_error_lsb = $worst"

@@ -478,3 +478,21 @@ proc model_blocks::worst_difference {first second} {
     }
     return $worst
 }
+
+# Parameters without the sampling front end
+# The held transfer becomes the ideal charge sharing of the range halves,
+#   F(v) = (1 - c32r - c32g) v + c32r vref,
+# so the model converts the input itself. The converter bench prints the agreement of
+# this model too, which shows what the measured held transfer adds.
+proc model_blocks::ideal_front_end {parameters} {
+    set range [expr {[dict get $parameters weight_32r] + [dict get $parameters weight_32g]}]
+    set gain [expr {1.0 - $range}]
+    set offset [expr {0.5 * $gain + [dict get $parameters weight_32r] * [dict get $parameters vref]}]
+    foreach side {p n} {
+        dict set parameters hold_${side}_0 $offset
+        dict set parameters hold_${side}_1 $gain
+        dict set parameters hold_${side}_2 0.0
+        dict set parameters hold_${side}_3 0.0
+    }
+    return $parameters
+}

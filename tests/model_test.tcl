@@ -119,6 +119,13 @@ foreach {label first} {"bad point first" 0 "bad point last" 6} {
 dict unset holds hold_top_n_3
 check_error "missing level" "no hold_top_n_3" {model_blocks::hold_fits $holds}
 
+puts "model: front end left out"
+set ideal_parameters [dict create vref 1.0 weight_32r 0.03 weight_32g 0.031 hold_p_0 0.4 hold_p_1 0.9 hold_p_2 0.1 hold_p_3 0.2 hold_n_0 0.4 hold_n_1 0.9 hold_n_2 0.1 hold_n_3 0.2]
+set front [model_blocks::ideal_front_end $ideal_parameters]
+check_near "ideal gain" [dict get $front hold_p_1] 0.939 1e-12
+check_near "ideal offset" [dict get $front hold_n_0] [expr {0.5 * 0.939 + 0.03}] 1e-12
+check_near "no cubic term" [dict get $front hold_p_3] 0.0 0.0
+
 puts "model: decks"
 set template [write_case template.sp "Title line\n.include \"\$ROOT/tests/cases/model_ideal.txt\"\nv1 a 0 @LEVEL@\n.end\n"]
 set deck [model_blocks::deck $template /h.spice /n.spice {@LEVEL@ 0.5}]
