@@ -8,7 +8,7 @@ DRAWN := comparator bootstrap_switch
 
 include rtl/rtl.mk
 
-.PHONY: all netlist test test-scripts signoff sim mc margin crossings blocks layout extract layout-rules plots clean
+.PHONY: all netlist test test-scripts signoff sim model mc margin crossings blocks layout extract layout-rules plots clean
 
 all: cosim netlist
 
@@ -51,6 +51,10 @@ signoff: all layout
 # Convert the DC steps and a tone at one corner
 sim: all layout
 	tclsh scripts/sim.tcl $(CORNER)
+
+# Run the model at one corner with its tone and a long linearity record
+model: all layout
+	tclsh scripts/model_record.tcl $(CORNER)
 
 # Run the converter on 8 mismatch samples
 mc: all layout
