@@ -8,9 +8,18 @@ DRAWN := comparator bootstrap_switch
 
 include rtl/rtl.mk
 
-.PHONY: all netlist test test-scripts signoff sim model mc margin crossings blocks layout extract layout-rules plots clean
+.PHONY: all install pending netlist test test-scripts signoff sim model mc margin crossings blocks layout extract layout-rules plots clean
 
 all: cosim netlist
+
+# Install the Debian packages that the machine lacks and check its tools
+install:
+	bash scripts/install.sh
+
+# Print the open items
+pending:
+	@echo "open items in signoff/pending:"
+	@cat signoff/pending
 
 # Regenerate the written files
 # They are committed, and signoff's rebuilt check compares them with these copies.
@@ -25,7 +34,7 @@ build/cases/dc_steps.txt: scripts/dc_steps.tcl tests/cases/dc_levels.txt
 	tclsh scripts/dc_steps.tcl $@
 
 # Run the script tests, then sign-off
-test: all test-scripts layout-rules signoff
+test: install pending all test-scripts layout-rules signoff
 
 test-scripts:
 	tclsh tests/measure_test.tcl
@@ -49,7 +58,7 @@ signoff: all layout
 	    "signoff run signoff/bootstrap_switch.toml -j 1"
 
 # Convert the DC steps and a tone at one corner
-sim: all layout
+sim: install all layout
 	tclsh scripts/sim.tcl $(CORNER)
 
 # Run the model at one corner with its tone and a long linearity record
