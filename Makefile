@@ -43,6 +43,7 @@ test-scripts:
 	tclsh tests/spectrum_test.tcl
 	tclsh tests/linearity_test.tcl
 	tclsh tests/model_test.tcl
+	tclsh tests/logic_test.tcl
 	$(PYTHON_EXE) tests/layout_rules_test.py
 
 # Run the three configurations together

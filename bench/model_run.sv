@@ -109,7 +109,10 @@ module model_run;
         rst_n = 1'b0;
 
         // Release reset on a rising edge
-        #(3.0 * PERIOD_PS);
+        // The half-period delays round to the femtosecond, so the bench waits for the
+        // edge itself rather than for three periods.
+        #(2.5 * PERIOD_PS);
+        @(posedge clk);
         rst_n = 1'b1;
     end
 
