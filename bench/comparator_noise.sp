@@ -62,21 +62,39 @@ lhold_regen_b hold_regen_b hold_regen 1e9
 .control
 set num_threads=1
 set noaskquit
-save clk supply xcomparator.drain_a xcomparator.drain_b xcomparator.regen_a xcomparator.regen_b
+set wr_singlescale
+set wr_vecnames
+save clk supply inp inn xcomparator.drain_a xcomparator.drain_b xcomparator.regen_a xcomparator.regen_b
 
 * Scan settings
-* tiles is the number of pulses across the scan, pulse is the differential pulse height
+* tiles is the number of pulses across the scan, pulse is the differential pulse height.
+* Every vector that outlives one analysis is made here, before the first analysis, because
+* ngspice keeps those in the constants plot and drops the others with their plot.
 let tiles = 24
 let pulse = 1m
 let edge = 1p
 let clock_edge = -1
 let regen_time = -1
+let supply_level = 0
+let half = 0
+let regen_mark = 0
+let scan_start = 0
+let step = 0
+let observe = 0
+let tran_stop = 0
+let base_decision = 0
+let reading = 0
 let drain_level = vector(tiles)
 let regen_level = vector(tiles)
 let response = vector(tiles)
 let wave = vector(12)
 let tile = 0
-let failed = 0
+let centre = 0
+let start = 0
+let shown = 0
+let window = 0
+let hold_drain_level = 0
+let hold_regen_level = 0
 
 * Run the baseline
 * A plain decision at zero input times the clock edge and the rise of the latch nodes.
@@ -103,6 +121,7 @@ let scan_start = clock_edge - 50p
 let step = (regen_time - scan_start) / tiles
 let observe = regen_time + 60p
 let tran_stop = observe + 10p
+echo "noise_clock_edge = $&clock_edge"
 echo "noise_scan_start = $&scan_start"
 echo "noise_scan_step = $&step"
 echo "noise_observe = $&observe"
@@ -111,8 +130,8 @@ echo "noise_observe = $&observe"
 while tile < tiles
   let centre = scan_start + (tile + 0.5) * step
   meas tran drain_found find drain_mode at=$&centre
-  meas tran regen_found find regen_mode at=$&centre
   let drain_level[tile] = drain_found
+  meas tran regen_found find regen_mode at=$&centre
   let regen_level[tile] = regen_found
   let tile = tile + 1
 end
@@ -122,7 +141,9 @@ let base_decision = base_found
 
 * Scan the window
 * Each run adds one differential pulse on the pins. Its effect on the latch difference,
-* read after the window, is the sensitivity to the input over that tile.
+* read after the window, is the sensitivity to the input over that tile. A scan with
+* pulses of both signs gave the same window within 0.1% at tt and ss_1v08_m20 and took
+* twice the time.
 let tile = 0
 while tile < tiles
   let start = scan_start + tile * step
@@ -144,14 +165,16 @@ while tile < tiles
   alter @vdrive_n[pwl] = wave
   tran 1p $&tran_stop
   let decision = v(xcomparator.regen_a) - v(xcomparator.regen_b)
-  let decision_found = -1e3
+  let reading = -1e3
   meas tran decision_found find decision at=$&observe
-  if decision_found < -1e2
+  let reading = decision_found
+  if reading < -1e2
     echo "error: tile $&tile gave no decision reading"
     quit 1
   end
-  let response[tile] = (decision_found - base_decision) / (pulse * (step - edge))
-  echo "tile $&tile: sensitivity $&response[tile]"
+  let response[tile] = (reading - base_decision) / (pulse * (step - edge))
+  let shown = response[tile]
+  echo "noise_tile_$&tile = $&shown"
   let tile = tile + 1
 end
 
@@ -161,6 +184,10 @@ end
 let weight = response * response
 let weight_sum = mean(weight) * tiles
 let response_sum = mean(response) * tiles
+if response_sum = 0
+  echo "error: the window scan saw no response to the input"
+  quit 1
+end
 let window = step * response_sum * response_sum / weight_sum
 let peak = vecmax(abs(response))
 let first_fraction = abs(response[0]) / peak
@@ -168,10 +195,6 @@ let last_fraction = abs(response[tiles - 1]) / peak
 echo "noise_window = $&window"
 echo "noise_first_fraction = $&first_fraction"
 echo "noise_last_fraction = $&last_fraction"
-if response_sum = 0
-  echo "error: the window scan saw no response to the input"
-  quit 1
-end
 
 * Hold the nodes at their weighted mean levels
 let hold_drain_level = mean(weight * drain_level) * tiles / weight_sum
@@ -191,8 +214,15 @@ alter rhold_regen_b = 1
 ac dec 50 1k 100G
 let gain = mag((v(xcomparator.drain_a) - v(xcomparator.drain_b)) / (v(inp) - v(inn)))
 wrdata comparator_noise_gain.txt gain
+
+* Clear the save list
+* A noise analysis saves nothing while the list names only node voltages.
+delete all
 noise v(xcomparator.drain_a, xcomparator.drain_b) vdrive_p dec 50 1k 100G
-setplot noise1
+* Step back to the spectrum
+* The noise run leaves its integrated plot current and numbers its plots after the
+* transients, so the spectrum is reached by position, not by name.
+setplot previous
 wrdata comparator_noise_output.txt onoise_spectrum
 echo "noise_runs_done = 1"
 rusage time

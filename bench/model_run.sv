@@ -1,13 +1,5 @@
 // Model run bench
 
-// Drives the real-number model with a coherent tone, a list of DC levels or a long
-// sine for the code histogram, and writes one code a line.
-//   +mode=tone       +count=N +bin=B +amplitude=V   coherent tone at bin B of N
-//   +mode=steps      +levels=FILE                   one differential level a conversion
-//   +mode=histogram  +count=N +amplitude=V          N conversions of a sine at 112983/262144 fs
-// Every mode takes +parameters=FILE and +out=FILE; amplitude is the differential peak.
-// The input common mode is 0.5 V.
-
 `timescale 1ps / 1fs
 
 module model_run;
@@ -78,6 +70,8 @@ module model_run;
     endfunction
 
     // Set up the run
+    // Amplitudes are differential peaks, and the histogram's sine runs at 112983/262144 of
+    // the conversion rate so that 2^18 conversions fall on distinct phases.
     initial begin
         if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_run: no +mode");
         if (!$value$plusargs("out=%s", out_path)) $fatal(1, "model_run: no +out=FILE");

@@ -1,16 +1,5 @@
 // RANSCA real-number model
 
-// The analog core as equations around the real SAR logic. Each side holds
-//   V_rest = F(v_in) + delta
-// where F is the cubic fitted to the transistor hold sweep and delta is what the
-// mismatch of the two range halves adds. During a conversion each top plate moves by
-//   V_top = V_rest + sum_k c_k * dV_k
-// where c_k is a half's weight (its capacitance over the side's total) and dV_k the
-// move of its bottom plate from rest. The comparator decides on
-//   V_top,p - V_top,n - V_offset + noise.
-// All parameters come from a file named by +parameters=FILE, one "name value" a line.
-// The model runs in Icarus Verilog (iverilog -g2012).
-
 `timescale 1ps / 1fs
 
 module ransca_model (
@@ -100,6 +89,7 @@ module ransca_model (
     endfunction
 
     // Read the parameter file
+    // One "name value" a line, from the block runs at one corner.
     task automatic read_parameters(input string path);
         int    file;
         int    count;
@@ -216,7 +206,8 @@ module ransca_model (
 
     // Hold each side
     // The switches open an aperture delay after sample falls. The range halves then
-    // return to rest, which leaves F(v), and their mismatch adds
+    // return to rest, which leaves V_rest = F(v), the cubic fitted to the transistors'
+    // held-value sweep. The mismatch of the range halves adds
     //   delta = (c32r + c32g - c32r' - c32g') v + (c32r' - c32r) VREF.
     // kT/C noise of the whole sampled capacitance adds to each side.
     always @(negedge sample) begin
@@ -240,8 +231,10 @@ module ransca_model (
     end
 
     // Move the top plates
-    // P side: dac_down takes the vref half to ground, dac_up the ground half to vref.
-    // N side: the same registers drive the other halves.
+    //   V_top = V_rest + sum_k c_k dV_k
+    // where c_k is a half's capacitance over its side's total and dV_k its bottom plate's
+    // move. On the P side dac_down takes the vref half to ground and dac_up the ground
+    // half to vref, and on the N side the same registers drive the other halves.
     function automatic real top_p();
         real top;
         top = rest_p;
@@ -263,6 +256,7 @@ module ransca_model (
     endfunction
 
     // Decide on the rising edge
+    // The comparator takes V_top,p - V_top,n - V_offset plus its noise.
     // The comparator evaluates while clk is high and its latch holds through the low
     // phase, so the logic reads the decision on the falling edge.
     always @(posedge clk) begin

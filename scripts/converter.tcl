@@ -1,20 +1,13 @@
 # Converter bench
 
-# The signoff command of the converter bench. It runs bench/converter.sp, the plain deck
-# that make sim also runs, through the corner's header and cells netlist, starts the
-# model's block runs beside it, and then runs the model on the same 16 DC steps without
-# mismatch or noise. It prints the deck's figures and model_error_lsb, the largest code
-# difference between the model and the transistors.
-#   tclsh scripts/converter.tcl
-# signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_TEMP
-# and SIGNOFF_VREF.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model_blocks.tcl]
 source [file join $root scripts model_run.tcl]
 
 if {[catch {
     # Start the converter deck and the block runs
+    # The deck is the plain bench/converter.sp that make sim runs, here with the corner's
+    # header and cells, and the model's block runs go beside it.
     set corner [model_blocks::corner]
     set folder [file normalize [dict get $corner folder]]
     puts "converter: corner [dict get $corner name], runs in $folder"

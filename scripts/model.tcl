@@ -1,12 +1,5 @@
 # Model bench
 
-# The signoff command of the model bench. It runs the block simulations at the bench's
-# corner, writes the model's parameters, runs the real-number model on a coherent
-# full-scale tone and prints the tone's SNDR and SFDR.
-#   tclsh scripts/model.tcl
-# signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_TEMP
-# and SIGNOFF_VREF.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model_blocks.tcl]
 source [file join $root scripts model_run.tcl]

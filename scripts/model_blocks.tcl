@@ -1,10 +1,5 @@
 # Model block runs
 
-# The block simulations that give the real-number model its parameters at one corner.
-# Each runs as its own ngspice process, one thread, in a folder of its own, so that the
-# runs go side by side. Every deck takes the corner's header and cells netlist that
-# signoff hands a command bench.
-
 namespace eval model_blocks {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable period [expr {100e-9 / 13.0}]
@@ -363,7 +358,8 @@ proc model_blocks::corner {} {
 }
 
 # Start every block run of the model
-# Returns a list of name, folder and channel triples.
+# Each is its own ngspice process with one thread, so the runs go side by side. Returns a
+# list of name, folder and channel triples.
 proc model_blocks::start_all {corner} {
     variable root
     set header [dict get $corner header]

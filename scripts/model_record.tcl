@@ -1,12 +1,6 @@
 #!/usr/bin/env tclsh
 # Model record at one corner
 
-# make model CORNER=... runs the model bench through signoff sim at the corner, which
-# makes the block runs and the 1024-point tone, and then a sine histogram of 2^18
-# conversions with the same parameters for DNL and INL. It writes runs/model_CORNER.txt,
-# the tone's codes in runs/model_CORNER_tone.txt and the DNL and INL of each code in
-# runs/model_CORNER_linearity.txt, for the datasheet's plots.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root scripts runs.tcl]
@@ -23,6 +17,7 @@ set histogram_count 262144
 set histogram_amplitude 1.1
 
 # Run the model bench
+# signoff sim makes the block runs and the 1024-point tone at the corner.
 file delete -force $out
 runs::start model signoff/ransca.toml model $corner $out ""
 if {[runs::wait model]} {
