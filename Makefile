@@ -44,6 +44,7 @@ test-scripts:
 	tclsh tests/linearity_test.tcl
 	tclsh tests/model_test.tcl
 	tclsh tests/logic_test.tcl
+	tclsh tests/comparator_noise_test.tcl
 	$(PYTHON_EXE) tests/layout_rules_test.py
 
 # Run the three configurations together
