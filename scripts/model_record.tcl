@@ -26,9 +26,9 @@ if {[runs::wait model]} {
 }
 set folder [file join $out spec model $corner]
 set parameter_file [file join $folder model_parameters.txt]
-set bench_log [runs::read_file $out.log]
-if {![regexp {sndr_db = (\S+)} $bench_log -> sndr] || ![regexp {sfdr_db = (\S+)} $bench_log -> sfdr]} {
-    puts stderr "model: no sndr_db or sfdr_db in $out.log"
+set bench_log [runs::read_file [file join $folder command.log]]
+if {![regexp -line {^sndr_db = (\S+)$} $bench_log -> sndr] || ![regexp -line {^sfdr_db = (\S+)$} $bench_log -> sfdr]} {
+    puts stderr "model: no sndr_db or sfdr_db in $folder/command.log"
     exit 1
 }
 
@@ -68,9 +68,10 @@ set lines [list "Real-number model at $corner, parameters from block runs throug
     "  sfdr_db = $sfdr" \
     "" \
     "Sine histogram of $histogram_count conversions at $histogram_amplitude V differential peak:"]
-foreach name {dnl_max_lsb dnl_min_lsb inl_max_lsb missing_codes} {
+foreach name {dnl_max_lsb dnl_min_lsb inl_max_lsb} {
     lappend lines "  $name = [format %.3f [dict get $figures $name]]"
 }
+lappend lines "  missing_codes = [dict get $figures missing_codes]"
 lappend lines [format "  histogram run took %.0f s" $histogram_seconds] "" "Parameters:"
 foreach line [split [string trim [runs::read_file $parameter_file]] \n] {
     lappend lines "  $line"
