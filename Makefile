@@ -8,7 +8,7 @@ DRAWN := comparator bootstrap_switch
 
 include rtl/rtl.mk
 
-.PHONY: all install pending netlist test test-scripts signoff sim model mc margin crossings blocks layout extract layout-rules plots clean
+.PHONY: all install pending netlist test test-scripts signoff sim model flow mc margin crossings blocks layout extract layout-rules plots clean
 
 all: cosim netlist
 
@@ -45,6 +45,7 @@ test-scripts:
 	tclsh tests/model_test.tcl
 	tclsh tests/logic_test.tcl
 	tclsh tests/comparator_noise_test.tcl
+	tclsh tests/flow_test.tcl
 	$(PYTHON_EXE) tests/layout_rules_test.py
 
 # Run the three configurations together
@@ -66,6 +67,12 @@ sim: install all layout
 # Run the model at one corner with its tone and a long linearity record
 model: all layout
 	tclsh scripts/model_record.tcl $(CORNER)
+
+# Run the SAR logic through the stock OpenROAD flow
+flow: install
+	@mkdir -p build
+	bash -o pipefail -c 'TIMEFORMAT="cpu_seconds %U %S"; { time tclsh scripts/flow.tcl --run build/flow; } 2>&1 | tee build/flow.log'
+	tclsh scripts/flow_record.tcl build/flow.log runs/flow.txt
 
 # Run the converter on 8 mismatch samples
 mc: all layout

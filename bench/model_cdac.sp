@@ -37,7 +37,8 @@ vclock clock 0 0
 xcomparator top common clock outp outn vdd 0 comparator
 xwiretop top 0 cparasitic c=10f
 
-.tran 50p @RUN_END@ 0 1n uic
+* Keep a quarter-nanosecond largest step, so that the ramp holds time points to average.
+.tran 50p @RUN_END@ 0 0.25n uic
 
 .control
 save v(top) i(vdrive)

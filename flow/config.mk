@@ -20,8 +20,9 @@ export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # Floorplan
-# The logic is about 50 registers, 3500 um2 of cells. The die keeps the
-# platform's 17.5 um margin for its power ring.
+# The logic is 37 registers, 3000 um2 of cells after synthesis and 3850 um2
+# with the port, clock and repair buffers. The die keeps the platform's
+# 17.5 um margin for its power ring.
 export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.60
@@ -47,6 +48,10 @@ export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_DIR)/flow/post_cts.tcl
 export LOGIC_SDC = $(PROJECT_DIR)/flow/constraint.sdc
+
+# Seed
+# The detailed router takes the only seed of the flow.
+export OR_SEED = 1
 
 # Fill
 # The kit's decap cells are left out of the fill.
