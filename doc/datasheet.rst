@@ -125,10 +125,9 @@ Results
 The comparator and the two bootstrapped switches are drawn, and every bench of the whole
 converter simulates them as extracted from their layouts (C only). The arrays, drivers
 and clock buffer are schematic netlists with estimated wire loads, and the SAR logic is
-co-simulated through d_cosim. The rows below come from the CI run of ``make test`` at
-commit 9195fb7, which runs ``signoff run`` on all three configurations. The ``sndr``,
-``model_agreement``, logic and flow rows need the model, the logic bench and the flow,
-which do not exist yet. They stand in ``signoff/pending``.
+co-simulated through d_cosim. The real-number model takes its parameters from block runs
+on the same netlists at the same corner. The rows below come from the CI run of ``make
+test`` named under the table, which runs ``signoff run`` on all three configurations.
 
 .. list-table::
    :header-rows: 1
@@ -193,6 +192,48 @@ which do not exist yet. They stand in ``signoff/pending``.
      - 1.934 mV
      -
      - extracted comparator
+   * - ``sndr``, model, 1024 points at bin 441
+     - 55 dB (stretch 58 dB)
+     - 58.86 dB
+     - 60.28 dB
+     - 57.99 dB
+     - model
+   * - ``model_agreement``, model against transistors on 16 DC steps
+     - 1 LSB
+     - 0 LSB
+     - @SS_AGREE@
+     - @FF_AGREE@
+     - model and extracted core
+   * - ``logic_bench``, failures of the self-checking bench
+     - 0
+     - 0
+     -
+     -
+     - RTL with the model
+   * - ``logic_reset``, unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL in Icarus
+   * - ``flow_routing``, routed violations
+     - 0
+     - 0
+     -
+     -
+     - routed logic
+   * - ``flow_setup``, worst setup slack, slow Liberty, 5% derate
+     - 0 ns
+     - 0.130 ns
+     -
+     -
+     - routed logic
+   * - ``flow_hold``, worst hold slack, fast Liberty, 5% derate
+     - 0 ns
+     - 0.120 ns
+     -
+     -
+     - routed logic
 
 Power is a row at tt only. The other two corners are shown for reference.
 
@@ -204,9 +245,11 @@ runs are not kept in ``runs/``, and they used the comparator bench at its earlie
 step. At the fast, hot corner the offset sigma is above the
 5 mV that the row allows at ss_1v08_m20.
 
-The power row leaves out the logic, which runs as d_cosim and draws no supply current in
-simulation. The flow's power report for the logic at 130 MHz does not exist yet. The
-design review estimated 170 to 240 uW for it, which would bring the total above 0.25 mW.
+The logic, flow and model rows are judged once, in the column that signoff names tt.
+The logic bench and the reset test simulate RTL, and the flow judges its own slow and
+fast Liberty corners. ``model_error_lsb`` is the largest code difference between the
+model and the transistors on the 16 DC steps in the same converter run, with the model's
+mismatch and noise off.
 
 Mismatch and settling margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -293,6 +336,186 @@ gave codes from 26 to 997 with none at 0 or 1023, 63.7 dB SNDR and 69.7 dB SFDR
 landed schematic design, before the switch, the drivers and the drawn cells changed, and
 it has not been run again. One converter deck of 16 conversions took 1348 s of CPU
 time there.
+
+Model
+-----
+
+The real-number model (``model/ransca_model.sv``) is a SystemVerilog converter that runs
+in Icarus Verilog (``iverilog -g2012``) around the real ``rtl/sar_logic.sv``. When
+``sample`` falls it waits the aperture delay, then holds each side at the cubic that the
+transistors' held-value sweep gives for that side's input. While the logic decides, each
+top plate moves by each half's weight times its bottom plate's move, and the comparator
+decides on the difference less its offset plus its noise. Each unit capacitor draws its
+own mismatch from the kit's cap_cmim matching, 1% over the square root of its area in
+um², and kT/C noise of the measured top-plate capacitance adds to each held value. Seeds
+are fixed, so a run repeats exactly.
+
+The model bench (``scripts/model.tcl``) makes the block runs at the corner it is given,
+each its own ngspice process with one thread, writes the parameters and converts a
+coherent tone of 1024 points at bin 441 (4.307 MHz), 2.0 Vpp, whose SNDR and SFDR the
+project's Tcl FFT computes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+     - tt
+   * - weights of each half
+     - charge steps of one ``cdac`` with the open switch, the comparator input and the
+       top wire on its top plate (``bench/model_cdac.sp``)
+     - 0.24491 (256r) to 0.00096 (1g)
+   * - top-plate capacitance
+     - current of a 0.1 V ramp on the same top plate
+     - 2.305 pF
+   * - held transfer, offset and gain of each side
+     - seven differential levels from -1.1 to +1.1 V on the analog core with the logic's
+       sampling timing, read just before the first comparison (``bench/model_hold.sp``)
+     - 0.48816 V + 0.93238 x
+   * - comparator offset
+     - the ``comparator`` bench's search, without mismatch
+     - -0.56 mV
+   * - comparator noise (estimate)
+     - ``.noise`` integrated over the measured integration window
+       (``scripts/comparator_noise.tcl``)
+     - 480 uV rms
+
+The parameters come from ``make model CORNER=tt`` (``runs/model_tt.txt``), with the
+comparator and switches extracted. The cubic fits the seven held levels within 31 uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v08_m20
+     - ff_1v32_85
+   * - SNDR
+     - 58.86 dB
+     - 60.28 dB
+     - 57.99 dB
+   * - SFDR
+     - 78.60 dB
+     - 79.15 dB
+     - 77.26 dB
+   * - comparator noise estimate
+     - 480 uV
+     - 342 uV
+     - 608 uV
+
+These come from ``signoff sim signoff/ransca.toml model`` at each corner. The SNDR
+stretch row of 58 dB is missed by 0.01 dB at ff_1v32_85. The plan's noise budget gives
+the comparator 0.40 mV rms, and the estimate is over it at tt and ff_1v32_85, where the
+integration window is short (177 and 94 ps against 598 ps at ss_1v08_m20). The input
+pair gives nearly all of the noise.
+
+.. image:: model_spectrum.png
+   :alt: model spectrum at bin 441
+
+A sine histogram of 2^18 model conversions at tt, 1.1 V differential peak, gives a DNL
+from -0.155 to +0.202 LSB, an INL within 0.140 LSB and no missing code (``make model
+CORNER=tt``, ``runs/model_tt_linearity.txt``).
+
+.. image:: model_linearity.png
+   :alt: model DNL and INL
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The converter bench runs the whole converter deck, the model's block runs beside it, and
+then the model on the same 16 DC steps. At tt the model gives every code that the
+transistors give (``signoff sim signoff/ransca.toml converter --corner tt``). A model
+whose held transfer is the ideal charge sharing of the range halves, so that it converts
+the input itself, misses the transistors by 3 codes on the same steps. The bench prints
+that figure too, as ``model_error_ideal_front_end_lsb``. The switch's turn-off moves the
+held value, and the model's measured held transfer carries it.
+
+Logic
+-----
+
+The SAR logic is synchronous on the falling edge of ``clk`` and is described under
+Operation. Its self-checking bench (``bench/logic_bench.sv``) runs the model with ideal
+parameters around the real logic. It checks every code of a ramp through all 1024 code
+centres and of 300 seeded random inputs against the ideal transfer, the state-by-state
+order of ``sample``, ``dac_down``, ``dac_up`` and ``valid`` against a reference of the
+sequence, an over-range input on both sides with the conversion after it, and
+``rst_n`` asserted in the middle of a conversion. The reset test
+(``bench/reset_test.sv``) releases reset on each clock edge and at times between edges
+and counts every unknown output from the moment reset is asserted. ``scripts/logic.tcl``
+runs both in Icarus and prints ``failures`` and ``reset_unknowns``. Both are 0.
+
+``scripts/flow.tcl`` takes the logic through the stock OpenROAD flow on sg13g2_stdcell
+with both Liberty corners, a 5% derate, the comparator's arrival window and the 1.0 ns
+bound from the ``clk`` port to every ``dac_*`` and ``sample`` output
+(``flow/constraint.sdc``). ``make flow`` writes ``runs/flow.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - routed violations
+     - 0
+   * - worst setup slack, slow Liberty (1.08 V, 125 C)
+     - 0.130 ns
+   * - worst hold slack, fast Liberty (1.32 V, -40 C)
+     - 0.120 ns
+   * - clock to ``dac_*`` and ``sample``, slow Liberty
+     - 0.870 ns
+   * - standard-cell area
+     - 3847 um²
+   * - die
+     - 127.5 by 127.5 um (16267 um²)
+   * - power at 130 MHz, typical Liberty, activity of the logic bench
+     - 517.5 uW
+
+The routed clock-to-output delay stays inside the 1.0 ns that the co-simulated logic
+assumes, so the converter rows stand with that delay.
+
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss_1v08_m20
+     - ff_1v32_85
+     - Run
+   * - transistor blocks and reference charge
+     - 80.1 uW
+     - 70.6 uW
+     - 94.2 uW
+     - ``power_uw`` of the converter bench (extracted core)
+   * - SAR logic at 130 MHz
+     - 517.5 uW
+     - 517.5 uW
+     - 517.5 uW
+     - ``make flow``, typical Liberty at every corner
+   * - total
+     - 597.6 uW
+     - 588.1 uW
+     - 611.7 uW
+     -
+   * - Walden figure of merit, total
+     - 83.4 fJ/step
+     - 69.7 fJ/step
+     - 94.4 fJ/step
+     - with the model's SNDR
+   * - Walden figure of merit, analog only
+     - 11.2 fJ/step
+     - 8.4 fJ/step
+     - 14.5 fJ/step
+     - with the model's SNDR
+
+The figure of merit is P / (2^ENOB fs) with ENOB = (SNDR - 1.76) / 6.02 and fs = 10 MS/s.
+The logic's power is the flow's at the typical Liberty, used at every corner. It is
+over twice the 170 to 240 uW that the design review estimated, and nearly all of it is
+clocking: with every data activity set to zero the flow still reports 385 uW, about
+7 uW for each of the 37 registers' clock pins and 126 uW for the clock tree. The
+specification's power row covers the transistor blocks and the reference charge only,
+and holds at tt.
 
 Area
 ----
