@@ -34,9 +34,9 @@ stretches the range to about 2.09 Vpp.
 The comparator and the two bootstrapped switches are drawn. Every bench of the whole
 converter simulates them as extracted from their layouts (C only), with the other blocks
 as schematic netlists with estimated wire loads (the kit's `cparasitic`), in ngspice with
-the SAR logic co-simulated through d_cosim. The model does not exist yet. Each figure
-says which run made it: "CI" is `make test` on a clean clone, in the run named below the
-table.
+the SAR logic co-simulated through d_cosim. The real-number model runs in Icarus Verilog
+with parameters from block runs at each corner. Each figure says which run made it: "CI"
+is `make test` on a clean clone, in the run named below the table.
 
 | Row | Limit | tt | ss_1v08_m20 | ff_1v32_85 | Netlist | Run |
 |---|---|---|---|---|---|---|
@@ -50,8 +50,20 @@ table.
 | `comparator_decision`, worst of 30 samples | 3.0 ns at ss_1v08_m20 | | 2.228 ns | | extracted comparator | CI |
 | `comparator_offset`, sigma of 30 samples | 5 mV at ss_1v08_m20 | | 1.934 mV | | extracted comparator | CI |
 | `comparator_offset_stretch` | 3 mV at ss_1v08_m20 | | 1.934 mV | | extracted comparator | CI |
+| `sndr`, model tone at bin 441 of 1024 | 55 dB (stretch 58 dB) | 58.86 dB | 60.28 dB | 57.99 dB | model | CI |
+| `model_agreement`, model against transistors on 16 DC steps | 1 LSB | 0 LSB | @SS_AGREE@ | @FF_AGREE@ | model and extracted core | CI |
+| `logic_bench`, failures | 0 | 0 | | | RTL with the model | CI |
+| `logic_reset`, unknown outputs after reset | 0 | 0 | | | RTL in Icarus | CI |
+| `flow_routing`, routed violations | 0 | 0 | | | routed logic | CI |
+| `flow_setup`, slow Liberty, 5% derate | 0 ns | 0.130 ns | | | routed logic | CI |
+| `flow_hold`, fast Liberty, 5% derate | 0 ns | 0.120 ns | | | routed logic | CI |
 
 Power is judged at tt only, and the other two corners are shown for reference. The
+SAR logic adds 517.5 uW at 130 MHz (`make flow`, typical Liberty), almost all of it
+clocking, so the whole converter takes about 0.6 mW at tt and its Walden figure of merit
+is 83 fJ/step with the model's SNDR. The logic, flow and model rows stand in the tt
+column, because the logic bench simulates RTL and the flow judges its own Liberty
+corners. The
 comparator rows come out the same in `signoff/ransca.toml` and in
 `signoff/comparator.toml`. `track_sfdr` is judged on the analog core with its DAC at rest in
 `signoff/ransca.toml` and on the two switches alone in `signoff/bootstrap_switch.toml`. The conversion rows judge each code against the ideal transfer with no
@@ -82,10 +94,13 @@ either cell.
 
 ## Use
 
-You need the machine's tools on PATH: ngspice 45 with XSPICE d_cosim, Verilator, Magic,
-netgen, KLayout with its Python module (`$PYTHON_EXE`, by default
-`/opt/eda/bin/python3`), Tcl with tcllib, GNU make, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`.
+You need the machine's tools on PATH: ngspice 45 with XSPICE d_cosim, Verilator, Icarus
+Verilog 13, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`, by default
+`/opt/eda/bin/python3`), the OpenROAD flow under `$FLOW_HOME`, GNU make, the IHP SG13G2
+kit under `$PDK_ROOT`, and `signoff`. On a fresh machine two commands do all the set-up:
+`make sim` and `make test` each first install the Debian packages that the machine lacks
+(Tcl, tcllib, g++, perl and python3, with apt-get as root or through sudo) and check the
+other tools (`scripts/install.sh`).
 
 `signoff` is the project's sign-off tool, and the project needs it. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -95,8 +110,10 @@ together and repeats each one's verdict at the end.
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make test` | Builds everything from source, draws both cells, runs the script tests and the layout rule script, then signs off all three configurations | 25 to 31 min |
-| `make sim CORNER=tt` | Converts the DC steps and a 64-sample coherent 2.0 Vpp tone at bin 27 on the whole converter, and writes SNDR, SFDR, clipped codes and CPU time to `runs/sim_CORNER.txt` | 87 min for the landed schematic design |
+| `make test` | Installs the Debian packages that the machine lacks, builds everything from source, draws both cells, runs the script tests and the layout rule script, then signs off all three configurations | @CI_MINUTES@ |
+| `make sim CORNER=ss_1v08_m20` | Installs what the machine lacks, then converts the DC steps and a 64-sample coherent 2.0 Vpp tone at bin 27 on the whole converter, and writes SNDR, SFDR, clipped codes and CPU time to `runs/sim_CORNER.txt` | @SIM_MINUTES@ |
+| `make model CORNER=tt` | Runs the model bench at one corner (block runs, 1024-point tone) and a sine histogram of 2^18 model conversions, and writes `runs/model_CORNER.txt` with the tone's codes and each code's DNL and INL beside it | 4 min |
+| `make flow` | Takes the SAR logic through the stock OpenROAD flow and writes `runs/flow.txt` | 2 min |
 | `make mc CORNER=ss_1v08_m20` | Runs the converter bench on 8 fixed-seed mismatch samples and writes `runs/mc_CORNER.txt` | 22 min |
 | `make margin CORNER=ss_1v08_m20` | Delays the co-simulated logic from 1.0 to 2.0 ns in 0.25 ns steps and writes `runs/margin_CORNER.txt` | 18 min, shared with two other converter runs |
 | `make crossings` | Runs the comparator, switch-alone track, driver and clock-buffer benches at the five crossings and writes `runs/crossings.txt` | 13 min, shared with other runs |
@@ -110,7 +127,7 @@ together and repeats each one's verdict at the end.
 
 `CORNER` takes `tt`, `ss_1v08_m20` or `ff_1v32_85`. The long targets print their
 progress once a minute, for a simulation the simulated time reached against the run's
-end. CI runs `.ci/run`, which calls `make test`.
+end. CI runs `.ci/run`, which only calls `make test`.
 
 ## Layout of the repository
 
