@@ -29,7 +29,9 @@ carries every fix, and no limit of the specification was eased.
        that converts the ideal input misses the transistors by 2 codes.
      - serious
      - The model takes each side's held-against-input transfer from a DC sweep.
-     - Not yet covered. The model and the ``model_agreement`` row are on the pending list.
+     - ``model_agreement`` row at every corner, from the converter bench, which also prints
+       the agreement of a model without its held transfer. At tt the model gives every
+       code of the transistors and the model without its front end misses by 3 codes.
    * - R3
      - The converter's own LSB differs from the nominal one, so a level placed 0.3
        nominal LSB from a transition can land on it.
@@ -42,26 +44,32 @@ carries every fix, and no limit of the specification was eased.
      - serious
      - Asynchronous assert, release through a two-flop synchroniser. Benches release
        on a rising edge and frame conversions from ``sample`` and ``valid``.
-     - ``converter`` bench. The Icarus reset test (``logic_reset``) is on the pending list.
+     - ``converter`` bench, and ``logic_reset``, the Icarus reset test, which releases
+       reset on both clock edges and at times between them and counts every unknown
+       output.
    * - R5
      - 0.5 ns from clock pin to register output cannot be met with rising-edge flops
        behind a clock inverter.
      - serious
      - The falling half period is split 1.0 ns logic, 0.3 ns drivers, 2.5 ns settling.
-     - ``converter`` runs with the logic delayed by 1.0 ns (C1). ``flow_setup`` is pending.
+     - ``converter`` runs with the logic delayed by 1.0 ns (C1), and ``flow_setup``, whose
+       SDC bounds the routed ``clk`` to ``dac_*`` and ``sample`` paths at 1.0 ns at the slow
+       Liberty. The routed path takes 0.870 ns (``runs/flow.txt``).
    * - R6
      - The power row leaves out about 0.2 mW of 130 MHz logic.
      - serious
      - The row keeps the specification's definition. The flow reports the logic's power
        and the datasheet gives the total.
-     - ``power`` row. The flow's power report is pending.
+     - ``power`` row, and the flow bench's ``power_uw``, 517.5 uW at 130 MHz, which the
+       datasheet adds to the total. The estimate of about 0.2 mW was low by more than
+       twice.
    * - R7
      - With top-plate sampling alone the array reaches only about 1.0 Vpp a side.
      - serious
      - The two weight-32 halves of each side track their own input while the top plate
        tracks and return to rest afterwards.
      - ``conversion`` rows with steps at plus and minus 0.94 V, ``make sim`` tone with no
-       code at 0 or 1023.
+       code at 0 or 1023, and the ``sndr`` row at 2.0 Vpp.
    * - R8
      - Reading the common mode only at settled instants hides a 19 to 31 mV dip while
        the NMOS and PMOS drivers move.
@@ -75,7 +83,8 @@ carries every fix, and no limit of the specification was eased.
        the edge that closes the switch.
      - serious
      - The DAC returns to rest in state 1. Benches turn on the kit's SWSOA checks.
-     - ``soa_warnings`` printed by ``converter`` and ``track``. Crossing runs are pending.
+     - ``soa_warnings`` printed by ``converter`` and ``track``, the ``bootstrap`` bench's
+       pairs over 1.6 V, and ``make crossings`` (``runs/crossings.txt``).
    * - R10
      - An offset search that ends at a bound gives a small sigma and passes.
      - minor
@@ -139,8 +148,9 @@ carries every fix, and no limit of the specification was eased.
      - minor
      - The fault's build runs ``tclsh netlist/cdac.tcl``, which rewrites the simulated file
        in the copy.
-     - Not yet covered. The fault needs the model's ``sndr`` row and is on the pending
-       list.
+     - ``fault_cdac_weight_swap`` of ``signoff/ransca.toml``, whose build runs the
+       generator onto ``netlist/cdac.sp`` in the copy. The model's block runs then measure
+       the swapped weights, and ``sndr`` falls to about 22 dB at every corner.
    * - D1
      - The outermost DC steps converted 0.48 LSB off at tt, within the 1 LSB row by 0.02.
      - serious
