@@ -367,3 +367,33 @@ Bridge lag of one time step
 Reset check that never reset
    A first Icarus check released ``rst_n`` before any falling clock edge, so no edge
    reset the flops. A reset test must hold reset across at least one falling edge.
+
+Logic power over twice its estimate
+   The routed logic takes 517.5 uW at 130 MHz at the typical Liberty with the logic
+   bench's activity (``make flow``), against the 170 to 240 uW of the design review. With
+   every data activity set to zero it still takes 385 uW, so nearly all of it is the
+   clock: about 7 uW at each of the 37 registers' clock pins and 126 uW in the tree. The
+   platform lists its clock-gating cell as one not to use, so the code register, which
+   loads once a conversion, is clocked every cycle. The specification's power row covers
+   the transistor blocks only and holds, and the datasheet states the total.
+
+Model
+-----
+
+Top-plate capacitance read 3 times too high
+   The first charge-step deck integrated the drive source's current over a 0.1 V step.
+   The spike of that step falls between a few time points, and the integral read
+   6.88 pF where the weights gave about 2.3 pF. The deck now drives a 0.1 V ramp over
+   2 ns and divides its steady current by the slope, which gives 2.29 pF on the same
+   schematic netlists at tt.
+
+Ramp with no time points at ff_1v32_85
+   With a 1 ns largest step the ramp's current was averaged between breakpoints that
+   held no time point, and the measure failed at ff_1v32_85 only. The deck now keeps a
+   0.25 ns largest step, which costs under a second.
+
+Comparator noise over its budget at tt and ff_1v32_85
+   The ``.noise`` estimate is 480 uV rms at tt and 608 uV at ff_1v32_85 against the plan's
+   0.40 mV, because the integration window there is 177 and 94 ps long against 598 ps at
+   ss_1v08_m20. The model carries the estimate, and its SNDR stays above the 55 dB row
+   at every corner (57.99 dB at ff_1v32_85), so no change to the comparator was made.
