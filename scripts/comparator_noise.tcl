@@ -10,6 +10,7 @@ namespace eval comparator_noise {
     variable gain_file comparator_noise_gain.txt
     variable output_file comparator_noise_output.txt
 }
+source [file join [file dirname [file normalize [info script]]] model_blocks.tcl]
 
 # Read one number
 # Tcl takes nan, inf and hexadecimal as doubles, so the text is matched first.
@@ -245,23 +246,10 @@ proc comparator_noise::deck {header netlist} {
 }
 
 # Write the run folder
-# The .spiceinit loads the kit's compiled device models and sets one thread. The kit's
-# own .spiceinit finds the kit through $PDK, which may name another kit on this machine.
 proc comparator_noise::prepare {folder deck_text} {
-    global env
     variable gain_file
     variable output_file
-    set kit_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    set models [lsort [glob -nocomplain [file join $kit_root ihp-sg13g2 libs.tech ngspice osdi *.osdi]]]
-    if {[llength $models] == 0} {
-        error "comparator_noise: no compiled device models under $kit_root/ihp-sg13g2"
-    }
-    set handle [open [file join $folder .spiceinit] w]
-    foreach model $models {
-        puts $handle "osdi '$model'"
-    }
-    puts $handle "set num_threads=1"
-    close $handle
+    model_blocks::write_spiceinit $folder
     set handle [open [file join $folder comparator_noise.sp] w]
     puts -nonewline $handle $deck_text
     close $handle

@@ -57,17 +57,12 @@ proc model_blocks::deck {template header netlist map} {
     return "$title\n.include \"$header\"\n.include \"$netlist\"\n$body"
 }
 
-# Start one ngspice run
-# The folder gets the deck and a .spiceinit that loads the kit's compiled device models
-# and sets one thread. The kit's own .spiceinit names the kit by $PDK, which may name
-# another kit here, so the model files are listed from PDK_ROOT. Returns a channel that
-# gives the run's exit status when the run ends.
-proc model_blocks::start {folder deck_text {init {}}} {
+# Write a run folder's .spiceinit
+# It loads the kit's compiled device models and sets one thread. The kit's own
+# .spiceinit names the kit by $PDK, which may name another kit here, so the model files
+# are listed from PDK_ROOT.
+proc model_blocks::write_spiceinit {folder {init {}}} {
     global env
-    file mkdir $folder
-    set handle [open [file join $folder run.sp] w]
-    puts $handle $deck_text
-    close $handle
     set kit_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
     set models [lsort [glob -nocomplain [file join $kit_root ihp-sg13g2 libs.tech ngspice osdi *.osdi]]]
     if {[llength $models] == 0} {
@@ -82,6 +77,16 @@ proc model_blocks::start {folder deck_text {init {}}} {
         puts $handle $line
     }
     close $handle
+}
+
+# Start one ngspice run
+# Returns a channel that gives the run's exit status when the run ends.
+proc model_blocks::start {folder deck_text {init {}}} {
+    file mkdir $folder
+    set handle [open [file join $folder run.sp] w]
+    puts $handle $deck_text
+    close $handle
+    write_spiceinit $folder $init
     set script "cd '$folder' && ngspice -b run.sp > run.log 2>&1; echo \$?"
     return [open |[list sh -c $script] r]
 }

@@ -6,15 +6,8 @@ source [file join $root scripts comparator_noise.tcl]
 source [file join $root tests check.tcl]
 set pi [expr {acos(-1.0)}]
 
-# Expect an error naming its cause
-proc check_error {name pattern script} {
-    set code [catch {uplevel 1 $script} message]
-    check $name [expr {$code == 1 && [string match -nocase *$pattern* $message]}] \
-        "(code $code, message '$message')"
-}
-
 # Check a value against its known answer
-proc check_near {name value expected tolerance} {
+proc check_relative {name value expected tolerance} {
     check $name [expr {abs($value - $expected) <= $tolerance * abs($expected)}] \
         [format "(got %.6g, expected %.6g within %.2g)" $value $expected $tolerance]
 }
@@ -56,9 +49,9 @@ proc spectrum_text {name frequencies value} {
 
 puts "comparator_noise_test: weight of the integrator"
 set window 100e-12
-check_near "weight at zero frequency" [comparator_noise::integrator_weight 0 $window] 1.0 1e-12
+check_relative "weight at zero frequency" [comparator_noise::integrator_weight 0 $window] 1.0 1e-12
 check "weight at the first null" [expr {[comparator_noise::integrator_weight 1e10 $window] < 1e-20}]
-check_near "weight at half the null" [comparator_noise::integrator_weight 5e9 $window] [expr {pow(2.0 / $pi, 2)}] 1e-9
+check_relative "weight at half the null" [comparator_noise::integrator_weight 5e9 $window] [expr {pow(2.0 / $pi, 2)}] 1e-9
 
 # Flat output spectrum with a known answer
 # A white input density D averaged over T gives D / sqrt(2 T): 10 nV/sqrt(Hz) over 100 ps
@@ -68,22 +61,22 @@ set frequencies [grid 1.0 1e13]
 set flat [spectrum $frequencies 10e-9]
 set unity [spectrum $frequencies 1.0]
 set rms [comparator_noise::input_rms $flat $unity $window]
-check_near "flat spectrum known answer" $rms [expr {10e-9 / sqrt(2 * $window)}] 2e-3
+check_relative "flat spectrum known answer" $rms [expr {10e-9 / sqrt(2 * $window)}] 2e-3
 
 # Gain of 2 against 1
 # The output noise is referred through the gain, so twice the gain halves the figure.
 puts "comparator_noise_test: gain of 2 against 1"
 set double_gain [spectrum $frequencies 2.0]
 set rms_double_gain [comparator_noise::input_rms $flat $double_gain $window]
-check_near "gain of 2 halves the noise" [expr {$rms_double_gain / $rms}] 0.5 1e-9
+check_relative "gain of 2 halves the noise" [expr {$rms_double_gain / $rms}] 0.5 1e-9
 check "gain of 2 moves the figure" [expr {abs($rms_double_gain - $rms) > 0.4 * $rms}]
 
 # Window of twice the length
 # White noise averaged over 2 T falls by sqrt(2).
 puts "comparator_noise_test: window of twice the length"
 set rms_long [comparator_noise::input_rms $flat $unity [expr {2 * $window}]]
-check_near "longer window lowers white noise by sqrt 2" [expr {$rms / $rms_long}] [expr {sqrt(2.0)}] 3e-3
-check_near "longer window known answer" $rms_long [expr {10e-9 / sqrt(4 * $window)}] 2e-3
+check_relative "longer window lowers white noise by sqrt 2" [expr {$rms / $rms_long}] [expr {sqrt(2.0)}] 3e-3
+check_relative "longer window known answer" $rms_long [expr {10e-9 / sqrt(4 * $window)}] 2e-3
 
 # Flicker spectrum
 # A density of D^2 f0 / f below the window's first null integrates to nearly
@@ -96,7 +89,7 @@ foreach f $low {
 }
 set flicker [dict create frequencies $low values $values]
 set rms_flicker [comparator_noise::input_rms $flicker [spectrum $low 1.0] $window]
-check_near "flicker known answer" $rms_flicker [expr {10e-9 * sqrt(1e6 * log(1000.0))}] 1e-3
+check_relative "flicker known answer" $rms_flicker [expr {10e-9 * sqrt(1e6 * log(1000.0))}] 1e-3
 
 # Read files in the deck's format
 puts "comparator_noise_test: spectrum files"
@@ -105,7 +98,7 @@ set gain_path [write_file gain [spectrum_text gain $frequencies 2.0]]
 set output [comparator_noise::read_spectrum $output_path onoise_spectrum]
 set gain [comparator_noise::read_spectrum $gain_path gain]
 check "spectrum file length" [expr {[llength [dict get $output values]] == [llength $frequencies]}]
-check_near "spectrum files known answer" [comparator_noise::input_rms $output $gain $window] $rms 2e-3
+check_relative "spectrum files known answer" [comparator_noise::input_rms $output $gain $window] $rms 2e-3
 
 # Missing or garbled data files
 puts "comparator_noise_test: missing and garbled files"
@@ -159,7 +152,7 @@ check_error "zero window" "window" {
 puts "comparator_noise_test: ngspice log"
 set good_log "Circuit: comparator noise estimate\nnoise_clock_edge = 3.5E-10\nnoise_scan_step = 1.35E-11\nnoise_observe = 6.85E-10\nnoise_tile_0 = -1.0E+09\nnoise_window = 1.77E-10\nnoise_first_fraction = 0.019\nnoise_last_fraction = 0.11\nnoise_hold_drain = 0.398\nnoise_hold_regen = 0.0397\nnoise_runs_done = 1\n"
 set figures [comparator_noise::read_log $good_log]
-check_near "log window" [dict get $figures noise_window] 1.77e-10 1e-12
+check_relative "log window" [dict get $figures noise_window] 1.77e-10 1e-12
 check_error "log error line" "ngspice log line" {
     comparator_noise::read_log "$good_log Reference value :  1.4e+10Error: no such plot\n"
 }

@@ -6,19 +6,6 @@ source [file join $root scripts linearity.tcl]
 source [file join $root tests check.tcl]
 set script [file join $root scripts linearity.tcl]
 
-# Expect an error naming its cause
-proc check_error {name pattern script} {
-    set code [catch {uplevel 1 $script} message]
-    check $name [expr {$code == 1 && [string match -nocase *$pattern* $message]}] \
-        "(code $code, message '$message')"
-}
-
-# Check a figure against its known value
-proc check_near {name value expected tolerance} {
-    check $name [expr {abs($value - $expected) <= $tolerance}] \
-        [format "(got %.3f, expected %.3f within %.3f)" $value $expected $tolerance]
-}
-
 # Sample a sine into a converter
 # The record is coherent, 4099 cycles in 2^18 samples, so the phases fill a uniform
 # grid. Positions are in LSB above code 0's lower edge. moved maps a code to its moved

@@ -27,13 +27,6 @@ proc write_scratch {name text} {
     return $path
 }
 
-# Expect an error naming its cause
-proc check_error {name pattern script} {
-    set code [catch {uplevel 1 $script} message]
-    check $name [expr {$code == 1 && [string match -nocase *$pattern* $message]}] \
-        "(code $code, message '$message')"
-}
-
 # Run the script
 # Returns the exit status and the output. path, when given, goes first on PATH, so
 # that a fake vvp or iverilog stands in for the real one.

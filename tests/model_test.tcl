@@ -9,19 +9,6 @@ set scratch [file join $root build tests model]
 file delete -force $scratch
 file mkdir $scratch
 
-# Expect an error naming its cause
-proc check_error {name pattern script} {
-    set code [catch {uplevel 1 $script} message]
-    check $name [expr {$code == 1 && [string match -nocase *$pattern* $message]}] \
-        "(code $code, message '$message')"
-}
-
-# Check a figure against its known value
-proc check_near {name value expected tolerance} {
-    check $name [expr {abs($value - $expected) <= $tolerance}] \
-        [format "(got %.6g, expected %.6g within %.3g)" $value $expected $tolerance]
-}
-
 # Write a file in the scratch folder
 proc write_case {name text} {
     global scratch

@@ -6,19 +6,6 @@ source [file join $root scripts spectrum.tcl]
 source [file join $root tests check.tcl]
 set script [file join $root scripts spectrum.tcl]
 
-# Expect an error naming its cause
-proc check_error {name pattern script} {
-    set code [catch {uplevel 1 $script} message]
-    check $name [expr {$code == 1 && [string match -nocase *$pattern* $message]}] \
-        "(code $code, message '$message')"
-}
-
-# Check a figure against its known value
-proc check_near {name value expected tolerance} {
-    check $name [expr {abs($value - $expected) <= $tolerance}] \
-        [format "(got %.3f, expected %.3f within %.3f)" $value $expected $tolerance]
-}
-
 # Build a tone with harmonics
 # harmonics lists order and level in dBc pairs. Samples are not quantised.
 proc tone {count bin amplitude {harmonics {}} {phase 0.3}} {
