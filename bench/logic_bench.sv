@@ -1,10 +1,5 @@
 // SAR logic bench
 
-// Drives the real-number model, with ideal parameters, around the real sar_logic. Every
-// code is held to the ideal transfer and every state to a reference of the sequence.
-// Run it with +parameters=tests/cases/model_ideal.txt +mismatch=0 +noise=0, and add
-// +vcd=FILE to dump the logic's activity over the random conversions.
-
 `timescale 1ps / 1fs
 
 module logic_bench;

@@ -1,9 +1,5 @@
 // SAR logic reset test
 
-// Releases reset in twelve copies of sar_logic at different points of the clock period
-// and counts the outputs that are seen unknown (x or z), in reset and after it. Each
-// copy is reset twice, from power-up and in the middle of a conversion.
-
 `timescale 1ps / 1fs
 
 // One copy of the logic and its reset

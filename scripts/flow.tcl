@@ -1,12 +1,6 @@
 #!/usr/bin/env tclsh
 # SAR logic flow bench
 
-# Usage
-#   tclsh scripts/flow.tcl ?--vcd FILE? ?--scope SCOPE? ?--run DIR? ?--report-only?
-# FLOW_VCD and FLOW_VCD_SCOPE stand in for the first two. Without a VCD the
-# script runs "tclsh scripts/logic.tcl --vcd FILE", and without a scope it
-# takes the one VCD scope that holds sar_logic's ports and registers.
-
 package require Tcl 8.6
 package require json
 
@@ -731,6 +725,8 @@ proc flow::main {arguments} {
     set report_only 0
 
     # Read the options
+    # FLOW_VCD and FLOW_VCD_SCOPE stand in for --vcd and --scope. Without a VCD the
+    # logic bench writes one, and without a scope the one that holds sar_logic is taken.
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments option]
         switch -- $option {
