@@ -364,7 +364,7 @@ project's Tcl FFT computes.
    * - weights of each half
      - charge steps of one ``cdac`` with the open switch, the comparator input and the
        top wire on its top plate (``bench/model_cdac.sp``)
-     - 0.24491 (256r) to 0.00096 (1g)
+     - 0.24490 (256r) to 0.00096 (1g)
    * - top-plate capacitance
      - current of a 0.1 V ramp on the same top plate
      - 2.305 pF
@@ -395,7 +395,7 @@ comparator and switches extracted. The cubic fits the seven held levels within 3
      - 60.28 dB
      - 57.99 dB
    * - SFDR
-     - 78.60 dB
+     - 78.58 dB
      - 79.15 dB
      - 77.26 dB
    * - comparator noise estimate
@@ -403,7 +403,8 @@ comparator and switches extracted. The cubic fits the seven held levels within 3
      - 342 uV
      - 608 uV
 
-These come from ``signoff sim signoff/ransca.toml model`` at each corner. The SNDR
+These come from ``signoff sim signoff/ransca.toml model`` at each corner, the tt column
+through ``make model CORNER=tt``. The SNDR
 stretch row of 58 dB is missed by 0.01 dB at ff_1v32_85. The plan's noise budget gives
 the comparator 0.40 mV rms, and the estimate is over it at tt and ff_1v32_85, where the
 integration window is short (177 and 94 ps against 598 ps at ss_1v08_m20). The input
@@ -413,7 +414,7 @@ pair gives nearly all of the noise.
    :alt: model spectrum at bin 441
 
 A sine histogram of 2^18 model conversions at tt, 1.1 V differential peak, gives a DNL
-from -0.155 to +0.202 LSB, an INL within 0.140 LSB and no missing code (``make model
+from -0.168 to +0.196 LSB, an INL within 0.152 LSB and no missing code (``make model
 CORNER=tt``, ``runs/model_tt_linearity.txt``).
 
 .. image:: model_linearity.png
