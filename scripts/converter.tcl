@@ -15,10 +15,12 @@ if {[catch {
         [dict get $corner header] [dict get $corner netlist] {}]
     set converter [model_blocks::start $folder $deck {"set xtrtol=7"}]
     puts "converter: converter deck started"
-    set runs [model_blocks::start_all [dict replace $corner folder [file join $folder model]]]
+    set runs [model_blocks::start_all [dict replace $corner folder [file join $folder model]] 0]
 
     # Write the model's parameters
+    # The agreement takes the model without noise, so its comparator noise is 0.
     set parameters [model_blocks::collect $corner $runs]
+    dict set parameters comparator_noise 0.0
     set parameter_file [file join $folder model_parameters.txt]
     model_blocks::write_parameters $parameter_file $parameters
     puts "converter: model parameters written to $parameter_file"

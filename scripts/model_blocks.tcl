@@ -364,8 +364,9 @@ proc model_blocks::corner {} {
 
 # Start every block run of the model
 # Each is its own ngspice process with one thread, so the runs go side by side. Returns a
-# list of name, folder and channel triples.
-proc model_blocks::start_all {corner} {
+# list of name, folder and channel triples. A run of the model without noise leaves out
+# the noise estimate.
+proc model_blocks::start_all {corner {noise 1}} {
     variable root
     set header [dict get $corner header]
     set netlist [dict get $corner netlist]
@@ -382,6 +383,10 @@ proc model_blocks::start_all {corner} {
 
     # Start the noise estimate
     # It runs its own ngspice in a folder of its own.
+    if {!$noise} {
+        puts "model_blocks: the model runs without noise, so the noise estimate is left out"
+        return $runs
+    }
     set run_folder [file join $folder noise]
     file mkdir $run_folder
     puts "model_blocks: starting the noise estimate in $run_folder"
