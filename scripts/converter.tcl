@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model_blocks.tcl]
 source [file join $root scripts model_run.tcl]
+source [file join $root scripts cpu.tcl]
 
 if {[catch {
     # Start the converter deck and the block runs
@@ -65,3 +66,4 @@ foreach model_code $model_codes transistor_code $transistor_codes ideal_code $id
 puts "converter: model_error_ideal_front_end_lsb is the agreement of a model that converts the input itself"
 puts "model_error_ideal_front_end_lsb = $ideal_worst"
 puts "model_error_lsb = $worst"
+cpu::report converter

@@ -809,5 +809,8 @@ proc flow::main {arguments} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    exit [flow::main $::argv]
+    set status [flow::main $::argv]
+    source [file join $flow::root scripts cpu.tcl]
+    cpu::report flow
+    exit $status
 }

@@ -158,4 +158,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     puts "failures = [dict get $figures failures]"
     puts "reset_unknowns = [dict get $figures reset_unknowns]"
+    source [file join $logic::root scripts cpu.tcl]
+    cpu::report logic
 }

@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model_blocks.tcl]
 source [file join $root scripts model_run.tcl]
 source [file join $root scripts spectrum.tcl]
+source [file join $root scripts cpu.tcl]
 
 if {[catch {
     # Run the blocks
@@ -34,3 +35,4 @@ puts [format "model: signal %.2f dBFS, largest spur in bin %d" \
 puts "model: the comparator noise in these figures is a .noise estimate"
 puts [format "sndr_db = %.2f" [dict get $figures sndr_db]]
 puts [format "sfdr_db = %.2f" [dict get $figures sfdr_db]]
+cpu::report model
