@@ -201,8 +201,8 @@ test`` named under the table, which runs ``signoff run`` on all three configurat
    * - ``model_agreement``, model against transistors on 16 DC steps
      - 1 LSB
      - 0 LSB
-     - @SS_AGREE@
-     - @FF_AGREE@
+     - 1 LSB
+     - 1 LSB
      - model and extracted core
    * - ``logic_bench``, failures of the self-checking bench
      - 0
@@ -425,9 +425,11 @@ Agreement with the transistors
 
 The converter bench runs the whole converter deck, the model's block runs beside it, and
 then the model on the same 16 DC steps. At tt the model gives every code that the
-transistors give (``signoff sim signoff/ransca.toml converter --corner tt``). A model
-whose held transfer is the ideal charge sharing of the range halves, so that it converts
-the input itself, misses the transistors by 3 codes on the same steps. The bench prints
+transistors give. At ss_1v08_m20 and ff_1v32_85 it differs by one code on two and three
+of the 16 steps, where the transistors' own codes sit 0.69 and 0.83 LSB from their held
+values (``signoff sim signoff/ransca.toml converter --corner C``). A model whose held
+transfer is the ideal charge sharing of the range halves, so that it converts the input
+itself, misses the transistors by 3 codes at every corner. The bench prints
 that figure too, as ``model_error_ideal_front_end_lsb``. The switch's turn-off moves the
 held value, and the model's measured held transfer carries it.
 

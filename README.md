@@ -51,7 +51,7 @@ is `make test` on a clean clone, in the run named below the table.
 | `comparator_offset`, sigma of 30 samples | 5 mV at ss_1v08_m20 | | 1.934 mV | | extracted comparator | CI |
 | `comparator_offset_stretch` | 3 mV at ss_1v08_m20 | | 1.934 mV | | extracted comparator | CI |
 | `sndr`, model tone at bin 441 of 1024 | 55 dB (stretch 58 dB) | 58.86 dB | 60.28 dB | 57.99 dB | model | CI |
-| `model_agreement`, model against transistors on 16 DC steps | 1 LSB | 0 LSB | @SS_AGREE@ | @FF_AGREE@ | model and extracted core | CI |
+| `model_agreement`, model against transistors on 16 DC steps | 1 LSB | 0 LSB | 1 LSB | 1 LSB | model and extracted core | CI |
 | `logic_bench`, failures | 0 | 0 | | | RTL with the model | CI |
 | `logic_reset`, unknown outputs after reset | 0 | 0 | | | RTL in Icarus | CI |
 | `flow_routing`, routed violations | 0 | 0 | | | routed logic | CI |
