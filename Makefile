@@ -8,7 +8,7 @@ DRAWN := comparator bootstrap_switch
 
 include rtl/rtl.mk
 
-.PHONY: all install pending netlist test test-scripts signoff sim model flow mc margin crossings blocks layout extract layout-rules plots clean
+.PHONY: all install pending netlist test test-scripts signoff sim model flow comparator-record mc margin crossings blocks layout extract layout-rules plots clean
 
 all: cosim netlist
 
@@ -46,6 +46,7 @@ test-scripts:
 	tclsh tests/logic_test.tcl
 	tclsh tests/comparator_noise_test.tcl
 	tclsh tests/flow_test.tcl
+	$(PYTHON_EXE) tests/plots_test.py
 	$(PYTHON_EXE) tests/layout_rules_test.py
 
 # Run the three configurations together
@@ -107,10 +108,19 @@ extract: layout
 layout-rules: layout
 	$(PYTHON_EXE) scripts/layout_rules.py $(DRAWN:%=build/layout/%.gds)
 
-# Draw a picture of each cell for the datasheet
+# Draw the datasheet's pictures
+# The cells come from the GDS, the curves from the records in runs/. matplotlib goes into
+# plain python3's user site-packages, which PYTHON_EXE does not see.
+SIM_CORNER ?= ss_1v08_m20
 plots: layout
 	$(PYTHON_EXE) scripts/layout_plot.py build/layout/comparator.gds doc/comparator_layout.png
 	$(PYTHON_EXE) scripts/layout_plot.py build/layout/bootstrap_switch.gds doc/bootstrap_switch_layout.png
+	python3 -c "import matplotlib" 2> /dev/null || python3 -m pip install --user --quiet matplotlib
+	python3 scripts/plots.py --model-corner $(CORNER) --sim-corner $(SIM_CORNER)
+
+# Record the comparator's offset and decision time at ss_1v08_m20
+comparator-record: layout
+	tclsh scripts/comparator_record.tcl
 
 clean:
 	rm -rf build

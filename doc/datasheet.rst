@@ -237,6 +237,13 @@ test`` named under the table, which runs ``signoff run`` on all three configurat
 
 Power is a row at tt only. The other two corners are shown for reference.
 
+.. image:: comparator_offset.png
+   :alt: comparator offset histogram at ss_1v08_m20
+
+The histogram shows the 30 fixed-seed samples of the extracted comparator at ss_1v08_m20
+(``make comparator-record``, ``runs/comparator_ss_1v08_m20.txt``): mean -0.09 mV, sigma
+1.934 mV, worst decision 2.228 ns.
+
 The comparator rows are stated at ss_1v08_m20, where they hold. The same 30-sample run of
 the extracted comparator gives an offset sigma of 3.01 mV at tt and 5.54 mV at
 ff_1v32_85, with the worst decision at 0.94 and 0.60 ns (``signoff sim
@@ -330,12 +337,15 @@ between steps, because the delay also moves the instant at which the switches op
 Tone
 ~~~~
 
-A 64-point coherent tone at bin 27 (4.219 MHz, 2.0 Vpp) on the whole converter at tt
-gave codes from 26 to 997 with none at 0 or 1023, 63.7 dB SNDR and 69.7 dB SFDR
-(``make sim CORNER=tt``, record in ``runs/sim_tt.txt``). That record was made with the
-landed schematic design, before the switch, the drivers and the drawn cells changed, and
-it has not been run again. One converter deck of 16 conversions took 1348 s of CPU
-time there.
+A 64-point coherent tone at bin 27 (4.219 MHz, 2.0 Vpp) on the whole converter at
+ss_1v08_m20, with the comparator and switches extracted, gave codes from 24 to 999 with
+none at 0 or 1023, 61.26 dB SNDR and 69.45 dB SFDR (``make sim CORNER=ss_1v08_m20``,
+record in ``runs/sim_ss_1v08_m20.txt``). The same run converted the 16 DC steps within
+0.691 LSB. The tone deck took 4506 s of CPU time and the converter deck 1439 s. A tone of
+64 points leaves few bins for the noise, so these figures are coarser than the model's.
+
+.. image:: sim_tone.png
+   :alt: transistor-level tone at ss_1v08_m20
 
 Model
 -----

@@ -118,9 +118,10 @@ together and repeats each one's verdict at the end.
 | `make margin CORNER=ss_1v08_m20` | Delays the co-simulated logic from 1.0 to 2.0 ns in 0.25 ns steps and writes `runs/margin_CORNER.txt` | 18 min, shared with two other converter runs |
 | `make crossings` | Runs the comparator, switch-alone track, driver and clock-buffer benches at the five crossings and writes `runs/crossings.txt` | 13 min, shared with other runs |
 | `make blocks CORNER=tt` | Runs the driver and clock-buffer benches at one corner | 7 min |
+| `make comparator-record` | Runs the comparator bench's 30 fixed-seed samples at ss_1v08_m20 and writes each sample's offset and decision time to `runs/comparator_ss_1v08_m20.txt` | 2 min |
 | `make layout` | Draws both cells into `build/layout/` | under 10 s |
 | `make extract` | Extracts both cells into `build/extracted/` | about 1 min |
-| `make plots` | Draws the pictures of both cells in `doc/` | under 10 s |
+| `make plots` | Draws the pictures of both cells and the datasheet's curves from the records in `runs/` into `doc/`, installing matplotlib for python3 if it is missing | under 1 min |
 | `make cosim` | Builds the d_cosim library of the SAR logic with `ngspice vlnggen` | under 1 min |
 | `make netlist` | Rewrites the generated files into `build/` for signoff's rebuilt check | under 1 s |
 | `signoff sim signoff/ransca.toml bootstrap --corner tt` | Prints the sampling switch's on-resistance, its variation and every terminal pair over 1.6 V. `signoff run` skips this testbench, because no row uses it | about 1 min |
