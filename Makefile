@@ -50,11 +50,12 @@ test-scripts:
 	$(PYTHON_EXE) tests/layout_rules_test.py
 
 # Run the three configurations together
-# The six converter and track decks of signoff/ransca.toml take 1400 to 1600
+# The six converter and track decks of signoff/ransca.toml take 1100 to 1600
 # CPU-seconds each, so that configuration gets a core for each of them and one for its
-# comparator run. The comparator configuration takes about 500 CPU-seconds and the
-# switch configuration about 950, each on one core. Nine processes share the eight cores
-# for the first 9 minutes only (runs/ci_time.txt).
+# comparator run, models, flow, logic and faults, about 1100 CPU-seconds in all. The
+# comparator configuration takes about 500 CPU-seconds and the switch configuration about
+# 900, each on one core. Nine processes share the eight cores for the first 10 minutes
+# only (runs/ci_time.txt).
 signoff: all layout
 	tclsh scripts/signoff.tcl \
 	    "signoff run signoff/ransca.toml -j 7" \

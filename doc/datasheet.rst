@@ -127,7 +127,8 @@ converter simulates them as extracted from their layouts (C only). The arrays, d
 and clock buffer are schematic netlists with estimated wire loads, and the SAR logic is
 co-simulated through d_cosim. The real-number model takes its parameters from block runs
 on the same netlists at the same corner. The rows below come from the CI run of ``make
-test`` named under the table, which runs ``signoff run`` on all three configurations.
+test`` at commit c83780f, which runs ``signoff run`` on all three configurations and gave
+SIGNOFF PASS on each, with all four planted faults caught.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +196,7 @@ test`` named under the table, which runs ``signoff run`` on all three configurat
    * - ``sndr``, model, 1024 points at bin 441
      - 55 dB (stretch 58 dB)
      - 58.86 dB
-     - 60.28 dB
+     - 60.31 dB
      - 57.99 dB
      - model
    * - ``model_agreement``, model against transistors on 16 DC steps
@@ -402,19 +403,19 @@ comparator and switches extracted. The cubic fits the seven held levels within 3
      - ff_1v32_85
    * - SNDR
      - 58.86 dB
-     - 60.28 dB
+     - 60.31 dB
      - 57.99 dB
    * - SFDR
      - 78.58 dB
-     - 79.15 dB
+     - 78.85 dB
      - 77.26 dB
    * - comparator noise estimate
      - 480 uV
      - 342 uV
      - 608 uV
 
-These come from ``signoff sim signoff/ransca.toml model`` at each corner, the tt column
-through ``make model CORNER=tt``. The SNDR
+These come from the model bench in the CI run of commit c83780f. ``make model CORNER=tt``
+gives the same tt column. The SNDR
 stretch row of 58 dB is missed by 0.01 dB at ff_1v32_85. The plan's noise budget gives
 the comparator 0.40 mV rms, and the estimate is over it at tt and ff_1v32_85, where the
 integration window is short (177 and 94 ps against 598 ps at ss_1v08_m20). The input
@@ -513,12 +514,12 @@ Power
      -
    * - Walden figure of merit, total
      - 83.4 fJ/step
-     - 69.7 fJ/step
+     - 69.4 fJ/step
      - 94.4 fJ/step
      - with the model's SNDR
    * - Walden figure of merit, analog only
      - 11.2 fJ/step
-     - 8.4 fJ/step
+     - 8.3 fJ/step
      - 14.5 fJ/step
      - with the model's SNDR
 

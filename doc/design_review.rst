@@ -138,8 +138,10 @@ carries every fix, and no limit of the specification was eased.
        takes a 5 ns largest step, and the three configurations start together.
      - ``runs/ci_time.txt``, ``runs/xtrtol_tt.txt``, ``runs/comparator_step_ss.txt``. The
        comparator bench now takes a 10 ps step and 11 halvings, about half its CPU time.
-       The CI run of commit 9195fb7 took 27.3 minutes of wall time and 10,621 CPU-seconds
-       on 8 cores, with seven cores for ``signoff/ransca.toml`` and one for each cell.
+       The model's block runs start beside each converter deck. The CI run of commit
+       c83780f, with the model, logic and flow benches and all four faults, took 23.7
+       minutes of wall time and 9,177 CPU-seconds on 8 cores, with seven cores for
+       ``signoff/ransca.toml`` and one for each cell.
        Earlier runs took from 24.5 to 30.8 minutes, as other work on the machine moved
        each deck's CPU time by up to 30%.
    * - R15

@@ -50,7 +50,7 @@ is `make test` on a clean clone, in the run named below the table.
 | `comparator_decision`, worst of 30 samples | 3.0 ns at ss_1v08_m20 | | 2.228 ns | | extracted comparator | CI |
 | `comparator_offset`, sigma of 30 samples | 5 mV at ss_1v08_m20 | | 1.934 mV | | extracted comparator | CI |
 | `comparator_offset_stretch` | 3 mV at ss_1v08_m20 | | 1.934 mV | | extracted comparator | CI |
-| `sndr`, model tone at bin 441 of 1024 | 55 dB (stretch 58 dB) | 58.86 dB | 60.28 dB | 57.99 dB | model | CI |
+| `sndr`, model tone at bin 441 of 1024 | 55 dB (stretch 58 dB) | 58.86 dB | 60.31 dB | 57.99 dB | model | CI |
 | `model_agreement`, model against transistors on 16 DC steps | 1 LSB | 0 LSB | 1 LSB | 1 LSB | model and extracted core | CI |
 | `logic_bench`, failures | 0 | 0 | | | RTL with the model | CI |
 | `logic_reset`, unknown outputs after reset | 0 | 0 | | | RTL in Icarus | CI |
@@ -71,14 +71,15 @@ allowance for offset. `make mc CORNER=ss_1v08_m20` finds five of eight mismatch 
 over the code row and four over the tone row, most likely from the untrimmed comparator
 offset, and `signoff/pending` lists them.
 
-The figures come from the CI run of commit 9195fb7, which has the same netlists, benches
-and configurations as this one. That run took 27.3 minutes of wall time and 10,621
+The figures come from the CI run of commit c83780f, which has the same netlists, benches,
+model and configurations as this one. All three configurations gave SIGNOFF PASS, and
+all four planted faults were caught. That run took 23.7 minutes of wall time and 9,177
 CPU-seconds on 8 cores (`runs/ci_time.txt`). Earlier runs on the same machine took from
 24.5 to 30.8 minutes, because other work on the machine moved each deck's CPU time by up
 to 30%.
 
-Rows not yet met, parts not yet built and the planted faults still to come are listed in
-`signoff/pending`, which CI prints.
+The aims that three recorded attempts left unmet are listed in `signoff/pending`, each
+with its best figure, and `make test` prints them.
 
 ### Drawn cells
 
@@ -110,8 +111,8 @@ together and repeats each one's verdict at the end.
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make test` | Installs the Debian packages that the machine lacks, builds everything from source, draws both cells, runs the script tests and the layout rule script, then signs off all three configurations | @CI_MINUTES@ |
-| `make sim CORNER=ss_1v08_m20` | Installs what the machine lacks, then converts the DC steps and a 64-sample coherent 2.0 Vpp tone at bin 27 on the whole converter, and writes SNDR, SFDR, clipped codes and CPU time to `runs/sim_CORNER.txt` | @SIM_MINUTES@ |
+| `make test` | Installs the Debian packages that the machine lacks, builds everything from source, draws both cells, runs the script tests and the layout rule script, then signs off all three configurations | 24 to 31 min |
+| `make sim CORNER=ss_1v08_m20` | Installs what the machine lacks, then converts the DC steps and a 64-sample coherent 2.0 Vpp tone at bin 27 on the whole converter, and writes SNDR, SFDR, clipped codes and CPU time to `runs/sim_CORNER.txt` | 80 min, the tone deck taking 4,500 CPU-seconds |
 | `make model CORNER=tt` | Runs the model bench at one corner (block runs, 1024-point tone) and a sine histogram of 2^18 model conversions, and writes `runs/model_CORNER.txt` with the tone's codes and each code's DNL and INL beside it | 4 min |
 | `make flow` | Takes the SAR logic through the stock OpenROAD flow and writes `runs/flow.txt` | 2 min |
 | `make mc CORNER=ss_1v08_m20` | Runs the converter bench on 8 fixed-seed mismatch samples and writes `runs/mc_CORNER.txt` | 22 min |
