@@ -1,6 +1,7 @@
 # Sine-histogram linearity
 
 namespace eval linearity {}
+source [file join [file dirname [file normalize [info script]]] records.tcl]
 
 # Count each code
 # A code must be a plain decimal integer, because Tcl's expr takes 010 for octal 8.
@@ -97,23 +98,8 @@ proc linearity::figures {codes {bits 10}} {
 # Read a code file
 # The file holds one code a line. Blank lines and lines that start with # are skipped.
 proc linearity::read_codes {path} {
-    if {![file readable $path]} {
-        error "linearity: no readable code file at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     set codes {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![regexp {^-?[0-9]+$} $line]} {
-            error "linearity: $path line $line_number holds '$line', not an integer code"
-        }
+    foreach line [records::values $path {^-?[0-9]+$} "an integer code" linearity] {
         lappend codes [scan $line %d]
     }
     return $codes

@@ -10,6 +10,7 @@ namespace eval model_blocks {
     variable cdac_step_spacing 5e-9
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
+source [file join [file dirname [file normalize [info script]]] records.tcl]
 
 # Read a whole file
 proc model_blocks::read_file {path} {
@@ -443,16 +444,7 @@ proc model_blocks::collect {corner runs} {
 # One code a line; lines that start with # are the writer's header.
 proc model_blocks::read_codes {path} {
     set codes {}
-    set line_number 0
-    foreach line [split [read_file $path] \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![regexp {^(0|[1-9][0-9]*)$} $line] || $line > 1023} {
-            error "model_blocks: $path line $line_number holds '$line', not a 10-bit code"
-        }
+    foreach line [records::values $path {^(0|[1-9][0-9]{0,2}|10[01][0-9]|102[0-3])$} "a 10-bit code" model_blocks] {
         lappend codes [scan $line %d]
     }
     return $codes

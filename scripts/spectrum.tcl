@@ -1,5 +1,6 @@
 # Tone spectrum figures
 package require math::fourier
+source [file join [file dirname [file normalize [info script]]] records.tcl]
 
 namespace eval spectrum {
     variable number_pattern {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$}
@@ -100,23 +101,8 @@ proc spectrum::tone_figures {codes bin {bits 10}} {
 # The file holds one number a line. Blank lines and lines that start with # are skipped.
 proc spectrum::read_codes {path} {
     variable number_pattern
-    if {![file readable $path]} {
-        error "spectrum: no readable code file at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     set codes {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![regexp $number_pattern $line]} {
-            error "spectrum: $path line $line_number holds '$line', not a number"
-        }
+    foreach line [records::values $path $number_pattern "a number" spectrum] {
         lappend codes [scan $line %g]
     }
     return $codes

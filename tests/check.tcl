@@ -27,3 +27,16 @@ proc check_near {name value expected tolerance} {
     check $name [expr {abs($value - $expected) <= $tolerance}] \
         [format "(got %.6g, expected %.6g within %.3g)" $value $expected $tolerance]
 }
+
+# Run a script from the command line
+# Returns the exit status and the combined output.
+proc run_command {script arguments} {
+    set status 0
+    if {[catch {exec [info nameofexecutable] $script {*}$arguments 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] end]
+        if {![string is integer -strict $status]} {
+            set status -1
+        }
+    }
+    return [list $status $output]
+}

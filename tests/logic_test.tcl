@@ -37,13 +37,7 @@ proc run_script {folder {path ""}} {
     if {$path ne ""} {
         set env(PATH) $path:$saved_path
     }
-    set status 0
-    if {[catch {exec [info nameofexecutable] $script 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] end]
-        if {![string is integer -strict $status]} {
-            set status -1
-        }
-    }
+    lassign [run_command $script {}] status output
     set env(PATH) $saved_path
     unset env(SIGNOFF_DIR)
     return [list $status $output]

@@ -55,17 +55,9 @@ proc write_codes {name text} {
 }
 
 # Run the command line
-# Returns the exit status and the combined output.
 proc run_script {arguments} {
     global script
-    set status 0
-    if {[catch {exec [info nameofexecutable] $script {*}$arguments 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] end]
-        if {![string is integer -strict $status]} {
-            set status -1
-        }
-    }
-    return [list $status $output]
+    return [run_command $script $arguments]
 }
 
 # Ideal 10-bit quantiser
