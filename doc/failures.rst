@@ -397,3 +397,13 @@ Comparator noise over its budget at tt and ff_1v32_85
    0.40 mV, because the integration window there is 177 and 94 ps long against 598 ps at
    ss_1v08_m20. The model carries the estimate, and its SNDR stays above the 55 dB row
    at every corner (57.99 dB at ff_1v32_85), so no change to the comparator was made.
+
+Testbenches, continued
+----------------------
+
+make sim failed on the agreement row
+   Once the converter bench became a command that also runs the model, ``make sim``, which
+   runs the plain converter deck under the bench name ``converter``, stopped with an
+   error: signoff judged the ``model_agreement`` row on that bench, and the plain deck
+   prints no ``model_error_lsb``. The figures of the run were complete. ``make sim`` now
+   runs the deck under the bench name ``converter_sim``, as ``make mc`` already did.

@@ -138,7 +138,9 @@ end. CI runs `.ci/run`, which only calls `make test`.
 | `netlist/` | One block a file, hand-written SPICE. `cdac.sp` is written by `cdac.tcl`. |
 | `layout/` | Magic Tcl scripts that draw the comparator and the bootstrapped switch |
 | `rtl/` | The SAR logic and its d_cosim wrapper |
-| `bench/` | ngspice testbenches, and `crossings.toml` for the block benches at the crossings |
+| `model/` | The real-number model of the converter (SystemVerilog, Icarus Verilog) |
+| `flow/` | Settings and constraints of the SAR logic for the stock OpenROAD flow |
+| `bench/` | ngspice testbenches, the model's block decks and run bench, the logic bench and the reset test, and `crossings.toml` for the block benches at the crossings |
 | `scripts/` | Measurement scripts (Tcl) and their drivers |
 | `tests/` | Script tests, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
