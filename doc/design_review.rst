@@ -141,7 +141,8 @@ carries every fix, and no limit of the specification was eased.
        The model's block runs start beside each converter deck. The CI run of commit
        c83780f, with the model, logic and flow benches and all four faults, took 23.7
        minutes of wall time and 9,177 CPU-seconds on 8 cores, with seven cores for
-       ``signoff/ransca.toml`` and one for each cell.
+       ``signoff/ransca.toml`` and one for each cell. The run of e644a8f took 29.9 minutes
+       and 10,385 CPU-seconds with a ``make sim`` of two processes beside it.
        Earlier runs took from 24.5 to 30.8 minutes, as other work on the machine moved
        each deck's CPU time by up to 30%.
    * - R15

@@ -71,12 +71,13 @@ allowance for offset. `make mc CORNER=ss_1v08_m20` finds five of eight mismatch 
 over the code row and four over the tone row, most likely from the untrimmed comparator
 offset, and `signoff/pending` lists them.
 
-The figures come from the CI run of commit c83780f, which has the same netlists, benches,
-model and configurations as this one. All three configurations gave SIGNOFF PASS, and
-all four planted faults were caught. That run took 23.7 minutes of wall time and 9,177
-CPU-seconds on 8 cores (`runs/ci_time.txt`). Earlier runs on the same machine took from
-24.5 to 30.8 minutes, because other work on the machine moved each deck's CPU time by up
-to 30%.
+The figures come from the CI runs of commits c83780f and e644a8f, which have the same
+netlists, benches, model and configurations as this one and gave the same figures. All
+three configurations gave SIGNOFF PASS, and all four planted faults were caught. The
+first run took 23.7 minutes of wall time and 9,177 CPU-seconds on 8 cores on an
+otherwise idle machine, and the second 29.9 minutes and 10,385 CPU-seconds with a `make
+sim` running beside it (`runs/ci_time.txt`). Other work on the machine moves each deck's
+CPU time by up to 30%.
 
 The aims that three recorded attempts left unmet are listed in `signoff/pending`, each
 with its best figure, and `make test` prints them.
