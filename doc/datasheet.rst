@@ -343,7 +343,7 @@ A 64-point coherent tone at bin 27 (4.219 MHz, 2.0 Vpp) on the whole converter a
 ss_1v08_m20, with the comparator and switches extracted, gave codes from 24 to 999 with
 none at 0 or 1023, 61.26 dB SNDR and 69.45 dB SFDR (``make sim CORNER=ss_1v08_m20``,
 record in ``runs/sim_ss_1v08_m20.txt``). The same run converted the 16 DC steps within
-0.691 LSB. The tone deck took 4506 s of CPU time and the converter deck 1439 s. A tone of
+0.691 LSB. The tone deck took 4235 s of CPU time and the converter deck 1274 s. A tone of
 64 points leaves few bins for the noise, so these figures are coarser than the model's.
 
 .. image:: sim_tone.png

@@ -113,7 +113,7 @@ together and repeats each one's verdict at the end.
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make test` | Installs the Debian packages that the machine lacks, builds everything from source, draws both cells, runs the script tests and the layout rule script, then signs off all three configurations | 24 to 31 min |
-| `make sim CORNER=ss_1v08_m20` | Installs what the machine lacks, then converts the DC steps and a 64-sample coherent 2.0 Vpp tone at bin 27 on the whole converter, and writes SNDR, SFDR, clipped codes and CPU time to `runs/sim_CORNER.txt` | 80 min, the tone deck taking 4,500 CPU-seconds |
+| `make sim CORNER=ss_1v08_m20` | Installs what the machine lacks, then converts the DC steps and a 64-sample coherent 2.0 Vpp tone at bin 27 on the whole converter, and writes SNDR, SFDR, clipped codes and CPU time to `runs/sim_CORNER.txt` | 75 min, the tone deck taking 4,200 to 4,500 CPU-seconds |
 | `make model CORNER=tt` | Runs the model bench at one corner (block runs, 1024-point tone) and a sine histogram of 2^18 model conversions, and writes `runs/model_CORNER.txt` with the tone's codes and each code's DNL and INL beside it | 4 min |
 | `make flow` | Takes the SAR logic through the stock OpenROAD flow and writes `runs/flow.txt` | 2 min |
 | `make mc CORNER=ss_1v08_m20` | Runs the converter bench on 8 fixed-seed mismatch samples and writes `runs/mc_CORNER.txt` | 22 min |
