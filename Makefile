@@ -47,6 +47,7 @@ test-scripts:
 	tclsh tests/comparator_noise_test.tcl
 	tclsh tests/flow_test.tcl
 	$(PYTHON_EXE) tests/plots_test.py
+	tclsh tests/comparator_record_test.tcl
 	$(PYTHON_EXE) tests/layout_rules_test.py
 
 # Run the three configurations together

@@ -10,7 +10,7 @@ Comparator noise estimate
 * Supply
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-xdecouple vdd 0 cap_cmim w=20u l=20u
+xdecouple vdd 0 cap_cmim w=20u l=20u $ about 0.6 pF of local decoupling, as in the comparator bench
 
 * Inputs
 * The 50 ohm bench sources are noiseless. The array's sampled kT/C noise has its own budget

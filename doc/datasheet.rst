@@ -587,11 +587,12 @@ StrongARM's integration window at the corner with short input pulses in transien
 holds the integrating nodes at their mean level over that window and runs ``.ac`` and
 ``.noise`` from 1 kHz to 100 GHz. The output noise is weighted by an ideal integrator over
 the window and referred to the input by the gain. The estimate is 480 uV rms at tt,
-342 uV at ss_1v08_m20 and 608 uV at ff_1v32_85, on the extracted comparator, and the
-model bench prints it as an estimate at every corner. The input pair gives nearly all of
+342 uV at ss_1v08_m20 and 608 uV at ff_1v32_85, on the extracted comparator (the model
+bench of the CI run of commit c83780f, which prints it as an estimate at every corner). The input pair gives nearly all of
 it, mostly channel thermal noise, and flicker noise is about 4%.
 
-The sampled kT/C noise of 2.305 pF is 42 uV rms on each side at tt. The model adds both
+The sampled kT/C noise of 2.305 pF, the top-plate capacitance of ``make model CORNER=tt``,
+is 42 uV rms on each side at tt. The model adds both
 to its conversions, so the SNDR rows include them.
 
 Device stress
