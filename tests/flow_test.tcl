@@ -8,6 +8,74 @@ set cases [file join $root tests cases]
 set scratch [file join /tmp ransca_flow_test_[pid]]
 file mkdir $scratch
 
+# Known-answer activity
+# A small hand-written VCD, written to the scratch folder when the tests run. It holds
+# clk, a vector that passes through x, a range written onto its name, a real variable, a
+# comment and two changes on one line.
+set activity_text {$date
+	Known-answer activity for the flow tests
+$end
+$timescale
+	1ps
+$end
+$scope module bench $end
+$var reg 1 ! clk $end
+$scope module model $end
+$scope module logic_core $end
+$var wire 1 ! clk $end
+$var wire 1 " rst_n $end
+$var wire 1 # comp_p $end
+$var wire 1 $ comp_n $end
+$var reg 1 % sample $end
+$var reg 9 & dac_down [8:0] $end
+$var reg 9 ' dac_up [8:0] $end
+$var reg 10 ( code [9:0] $end
+$var reg 1 ) valid $end
+$var reg 4 * state [3:0] $end
+$var reg 2 + reset_sync[1:0] $end
+$var reg 1 , armed $end $var real 1 - level $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+$comment
+	A comment with a b1 ! inside it
+$end
+#0
+$dumpvars
+0!
+0"
+x#
+1$
+0%
+b0 &
+b0 '
+b0 (
+0)
+b0 *
+bx +
+0,
+r0.5 -
+$end
+#5
+1!
+b1 *
+r0.75 -
+#10
+0!
+b10 *
+b1 +
+#15
+1! bx *
+#20
+0!
+b11 *
+}
+set activity_file [file join $scratch activity.vcd]
+set handle [open $activity_file w]
+puts -nonewline $handle $activity_text
+close $handle
+
 # Read a case file
 proc case {name} {
     global cases
@@ -66,10 +134,8 @@ check_error "route json garbled" {flow::route_violations [string range [case flo
 check_error "route count negative" {flow::route_violations {{"detailedroute__route__drc_errors": -1}}}
 
 # VCD activity
-# The case holds clk, a vector that passes through x, a range written onto
-# its name, a real variable, a comment and two changes on one line.
 puts "flow: VCD activity"
-set activity [flow::vcd_activity [file join $cases flow_activity.vcd]]
+set activity [flow::vcd_activity $activity_file]
 set bits [dict get $activity bits]
 check "vcd scope found" [expr {[dict get $activity scope] eq "bench/model/logic_core"}] [dict get $activity scope]
 check "vcd duration" [near [dict get $activity duration] 20e-12 1e-18]
@@ -80,24 +146,24 @@ check "vcd padded x" [expr {[dict get $bits {state[3]}] eq {1.0 0.0}}] [dict get
 check "vcd attached range" [expr {[dict get $bits {reset_sync[0]}] eq {0.5 0.5}}] [dict get $bits {reset_sync[0]}]
 check "vcd constant" [expr {[lindex [dict get $bits comp_p] 0] == 0}]
 check "vcd real skipped" [expr {![dict exists $bits level]}]
-check_error "vcd wrong scope" {flow::vcd_activity [file join $cases flow_activity.vcd] bench/model}
+check_error "vcd wrong scope" {flow::vcd_activity $activity_file bench/model}
 check_error "vcd clock period" {flow::write_activity [file join $scratch activity.tcl] $activity}
 set copy [file join $scratch two_scopes.vcd]
 set handle [open $copy w]
-puts -nonewline $handle [string map {"$scope module bench $end" "$scope module bench $end\n$scope module spare $end\n$var wire 1 ! clk $end\n$var wire 1 \" rst_n $end\n$var wire 1 # comp_p $end\n$var wire 1 $ comp_n $end\n$var reg 1 % sample $end\n$var reg 9 & dac_down \[8:0\] $end\n$var reg 9 ' dac_up \[8:0\] $end\n$var reg 10 ( code \[9:0\] $end\n$var reg 1 ) valid $end\n$var reg 4 * state \[3:0\] $end\n$var reg 2 + reset_sync \[1:0\] $end\n$var reg 1 , armed $end\n$upscope $end"} [case flow_activity.vcd]]
+puts -nonewline $handle [string map {"$scope module bench $end" "$scope module bench $end\n$scope module spare $end\n$var wire 1 ! clk $end\n$var wire 1 \" rst_n $end\n$var wire 1 # comp_p $end\n$var wire 1 $ comp_n $end\n$var reg 1 % sample $end\n$var reg 9 & dac_down \[8:0\] $end\n$var reg 9 ' dac_up \[8:0\] $end\n$var reg 10 ( code \[9:0\] $end\n$var reg 1 ) valid $end\n$var reg 4 * state \[3:0\] $end\n$var reg 2 + reset_sync \[1:0\] $end\n$var reg 1 , armed $end\n$upscope $end"} $activity_text]
 close $handle
 check_error "vcd two scopes" {flow::vcd_activity $copy}
 set garbled [file join $scratch garbled.vcd]
 set handle [open $garbled w]
-puts -nonewline $handle [string map {"b10 *" "b1q *"} [case flow_activity.vcd]]
+puts -nonewline $handle [string map {"b10 *" "b1q *"} $activity_text]
 close $handle
 check_error "vcd garbled value" {flow::vcd_activity $garbled}
 set handle [open $garbled w]
-puts -nonewline $handle [string map {"#15" "#8"} [case flow_activity.vcd]]
+puts -nonewline $handle [string map {"#15" "#8"} $activity_text]
 close $handle
 check_error "vcd time backwards" {flow::vcd_activity $garbled}
 set handle [open $garbled w]
-puts -nonewline $handle [string range [case flow_activity.vcd] 0 300]
+puts -nonewline $handle [string range $activity_text 0 300]
 close $handle
 check_error "vcd cut in its header" {flow::vcd_activity $garbled}
 check "vcd scope given" [expr {[dict get [flow::vcd_activity $copy bench/model/logic_core] scope] eq "bench/model/logic_core"}]
