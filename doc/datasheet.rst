@@ -127,7 +127,7 @@ converter simulates them as extracted from their layouts (C only). The arrays, d
 and clock buffer are schematic netlists with estimated wire loads, and the SAR logic is
 co-simulated through d_cosim. The real-number model takes its parameters from block runs
 on the same netlists at the same corner. The rows below come from the CI run of ``make
-test`` at commits c83780f and e644a8f, which gave the same figures. Each runs ``signoff
+test`` at commits c83780f, e644a8f and b7663eb, which gave the same figures. Each runs ``signoff
 run`` on all three configurations and gave SIGNOFF PASS on each, with all four planted
 faults caught.
 

@@ -71,12 +71,13 @@ allowance for offset. `make mc CORNER=ss_1v08_m20` finds five of eight mismatch 
 over the code row and four over the tone row, most likely from the untrimmed comparator
 offset, and `signoff/pending` lists them.
 
-The figures come from the CI runs of commits c83780f and e644a8f, which have the same
-netlists, benches, model and configurations as this one and gave the same figures. All
+The figures come from the CI runs of commits c83780f, e644a8f and b7663eb, which have the
+same netlists, benches, model and configurations as this one and gave the same figures. All
 three configurations gave SIGNOFF PASS, and all four planted faults were caught. The
 first run took 23.7 minutes of wall time and 9,177 CPU-seconds on 8 cores on an
 otherwise idle machine, and the second 29.9 minutes and 10,385 CPU-seconds with a `make
-sim` running beside it (`runs/ci_time.txt`). Other work on the machine moves each deck's
+sim` running beside it. The run of b7663eb took 26.1 minutes and 10,082 CPU-seconds
+(`runs/ci_time.txt`). Other work on the machine moves each deck's
 CPU time by up to 30%.
 
 The aims that three recorded attempts left unmet are listed in `signoff/pending`, each
