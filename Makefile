@@ -45,6 +45,7 @@ test-scripts:
 	tclsh tests/model_test.tcl
 	tclsh tests/logic_test.tcl
 	tclsh tests/comparator_noise_test.tcl
+	tclsh tests/kickback_test.tcl
 	tclsh tests/flow_test.tcl
 	$(PYTHON_EXE) tests/plots_test.py
 	tclsh tests/comparator_record_test.tcl

@@ -33,6 +33,7 @@ if {[catch {
 puts [format "model: signal %.2f dBFS, largest spur in bin %d" \
     [dict get $figures signal_dbfs] [dict get $figures spur_bin]]
 puts "model: the comparator noise in these figures is a .noise estimate"
+puts [format "comparator_noise_uv = %.1f" [expr {1e6 * [dict get $parameters comparator_noise]}]]
 puts [format "sndr_db = %.2f" [dict get $figures sndr_db]]
 puts [format "sfdr_db = %.2f" [dict get $figures sfdr_db]]
 cpu::report model
