@@ -54,14 +54,14 @@ test-scripts:
 # Run the three configurations together
 # The six converter and track decks of signoff/ransca.toml take 1100 to 1600
 # CPU-seconds each, so that configuration gets a core for each of them and one for its
-# comparator run, models, flow, logic and faults, about 1100 CPU-seconds in all. The
-# comparator configuration takes about 500 CPU-seconds and the switch configuration about
-# 900, each on one core. Nine processes share the eight cores for the first 10 minutes
-# only (runs/ci_time.txt).
+# comparator run, models, flow, logic and faults, about 1250 CPU-seconds in all. The
+# comparator configuration runs its 30 samples at three corners, about 1650 CPU-seconds,
+# on two cores, and the switch configuration takes about 900 on one. Ten processes share
+# the eight cores for the first 14 minutes only (runs/ci_time.txt).
 signoff: all layout
 	tclsh scripts/signoff.tcl \
 	    "signoff run signoff/ransca.toml -j 7" \
-	    "signoff run signoff/comparator.toml -j 1" \
+	    "signoff run signoff/comparator.toml -j 2" \
 	    "signoff run signoff/bootstrap_switch.toml -j 1"
 
 # Convert the DC steps and a tone at one corner
@@ -121,9 +121,10 @@ plots: layout
 	python3 -c "import matplotlib" 2> /dev/null || python3 -m pip install --user --quiet matplotlib
 	python3 scripts/plots.py --model-corner $(CORNER) --sim-corner $(SIM_CORNER)
 
-# Record the comparator's offset and decision time at ss_1v08_m20
+# Record the comparator's offset and decision time
+# The corner is ss_1v08_m20 unless CORNER is given on the command line.
 comparator-record: layout
-	tclsh scripts/comparator_record.tcl
+	tclsh scripts/comparator_record.tcl $(if $(filter command line,$(origin CORNER)),$(CORNER),ss_1v08_m20)
 
 clean:
 	rm -rf build

@@ -3,6 +3,15 @@ Comparator noise estimate
 * Template for scripts/comparator_noise.tcl, which fills in the corner's header and the
 * cells netlist. The input-referred noise is an estimate from .noise at a held operating
 * point, weighted over an integration window that the transients measure.
+*
+* The comparator is a double tail. Its first stage integrates the input onto drain_a and
+* drain_b, which rise from ground, until the second stage pulls one of regen_a and regen_b
+* down from vdd and regenerates. The estimate counts the noise that reaches the drain
+* difference during that window. It leaves out the second stage's and the latch's own
+* noise, the drains' kT/C from reset, the change of the pair's operating point across the
+* window, and the 1/f noise below 1 kHz. The latch's noise is not divided by the whole
+* first-stage gain: a 10 mV threshold shift on one latch NMOS moves the offset by 2.0 mV at
+* ff_1v32_85 and 1.4 mV at tt (schematic).
 
 .include @HEADER@
 .include @NETLIST@
@@ -44,9 +53,9 @@ xlogic_p outp 0 cparasitic c=2f
 xlogic_n outn 0 cparasitic c=2f
 
 * Integration bias
-* A StrongARM has no DC point while it integrates. For the gain and noise runs a 1 GH
-* inductor holds each integrating node at its mean level over the window and leaves it
-* free at every analysed frequency. Its series resistor is 1e15 ohm in the transients,
+* A dynamic comparator has no DC point while it integrates. For the gain and noise runs a
+* 1 GH inductor holds each drain and each latch node at its mean level over the window and
+* leaves it free at every analysed frequency. Its series resistor is 1e15 ohm in the transients,
 * which opens the hold there, and 1 ohm for the gain and noise runs.
 vhold_drain hold_drain 0 0
 vhold_regen hold_regen 0 0
@@ -64,7 +73,7 @@ set num_threads=1
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-save clk supply inp inn xcomparator.drain_a xcomparator.drain_b xcomparator.regen_a xcomparator.regen_b
+save clk supply inp inn xcomparator.clk_b xcomparator.drain_a xcomparator.drain_b xcomparator.regen_a xcomparator.regen_b
 
 * Scan settings
 * tiles is the number of pulses across the scan, pulse is the differential pulse height.
@@ -74,6 +83,8 @@ let tiles = 24
 let pulse = 1m
 let edge = 1p
 let clock_edge = -1
+let release_time = -1
+let release_mark = 0
 let regen_time = -1
 let supply_level = 0
 let half = 0
@@ -82,7 +93,8 @@ let scan_start = 0
 let step = 0
 let observe = 0
 let tran_stop = 0
-let base_decision = 0
+let sign = 0
+let reading_positive = 0
 let reading = 0
 let drain_level = vector(tiles)
 let regen_level = vector(tiles)
@@ -97,27 +109,34 @@ let hold_drain_level = 0
 let hold_regen_level = 0
 
 * Run the baseline
-* A plain decision at zero input times the clock edge and the rise of the latch nodes.
-tran 1p 1.5n
+* A plain decision at zero input times the clock edge and the fall of the latch nodes.
+* Both latch nodes fall together at zero input, so their mean marks the second stage.
+tran 1p 5n
 let supply_level = v(supply)[0]
 let half = supply_level / 2
-let regen_mark = 0.3 * supply_level
+let regen_mark = 0.7 * supply_level
 let drain_mode = (v(xcomparator.drain_a) + v(xcomparator.drain_b)) / 2
 let regen_mode = (v(xcomparator.regen_a) + v(xcomparator.regen_b)) / 2
 meas tran clock_found when v(clk)=$&half rise=1
-meas tran regen_found when regen_mode=$&regen_mark rise=1
+let release_mark = 0.1 * supply_level
+meas tran release_found when v(xcomparator.clk_b)=$&release_mark fall=1
+meas tran regen_found when regen_mode=$&regen_mark fall=1
 let clock_edge = clock_found
+let release_time = release_found
 let regen_time = regen_found
-if clock_edge < 0 | regen_time <= clock_edge
-  echo "error: the baseline transient shows no clock edge or no rise of the latch nodes"
+if clock_edge < 0 | release_time <= clock_edge | regen_time <= release_time
+  echo "error: the baseline transient shows no clock edge, no release of the resets or no fall of the latch nodes"
   quit 1
 end
 
 * Place the scan
-* It starts 50 ps before the clock edge, where the reset devices still hold the nodes, and
-* ends when the latch nodes reach 30% of the supply, after regeneration has taken over.
-* The decision is read 60 ps later, while the latch is still linear.
-let scan_start = clock_edge - 50p
+* It starts when the inverted clock has fallen to 10% of the supply, where the drain resets
+* have let go. A pulse edge while the drains are still held but letting go leaves its
+* feedthrough on them, which at ff_1v32_85 read as a first lobe as high as the main one and
+* has nothing to do with the pair's noise. The scan ends when the latch nodes have fallen to
+* 70% of the supply, after the second stage has taken over. The decision is read 60 ps
+* later, while the latch is still linear.
+let scan_start = release_time
 let step = (regen_time - scan_start) / tiles
 let observe = regen_time + 60p
 let tran_stop = observe + 10p
@@ -135,44 +154,50 @@ while tile < tiles
   let regen_level[tile] = regen_found
   let tile = tile + 1
 end
-let decision = v(xcomparator.regen_a) - v(xcomparator.regen_b)
-meas tran base_found find decision at=$&observe
-let base_decision = base_found
 
 * Scan the window
-* Each run adds one differential pulse on the pins. Its effect on the latch difference,
-* read after the window, is the sensitivity to the input over that tile. A scan with
-* pulses of both signs gave the same window within 0.1% at tt and ss_1v08_m20 and took
-* twice the time.
+* Each tile runs one differential pulse of each sign on the pins. Half the difference of
+* their effects on the latch difference, read after the window, is the sensitivity to the
+* input over that tile. A single sign read against the pulse-free baseline is not enough
+* here: the time grid that the pulse edges force moved the latch difference by 3 mV at tt,
+* as much as a late tile's own response, while two pulses of opposite sign share one grid.
 let tile = 0
 while tile < tiles
   let start = scan_start + tile * step
-  let wave[0] = 0
-  let wave[1] = 0
-  let wave[2] = start
-  let wave[3] = 0
-  let wave[4] = start + edge
-  let wave[5] = pulse / 2
-  let wave[6] = start + step - edge
-  let wave[7] = pulse / 2
-  let wave[8] = start + step
-  let wave[9] = 0
-  let wave[10] = tran_stop + 1n
-  let wave[11] = 0
-  alter @vdrive_p[pwl] = wave
-  let wave[5] = -pulse / 2
-  let wave[7] = -pulse / 2
-  alter @vdrive_n[pwl] = wave
-  tran 1p $&tran_stop
-  let decision = v(xcomparator.regen_a) - v(xcomparator.regen_b)
-  let reading = -1e3
-  meas tran decision_found find decision at=$&observe
-  let reading = decision_found
-  if reading < -1e2
-    echo "error: tile $&tile gave no decision reading"
-    quit 1
+  let sign = 1
+  let reading_positive = 0
+  while sign > -2
+    let wave[0] = 0
+    let wave[1] = 0
+    let wave[2] = start
+    let wave[3] = 0
+    let wave[4] = start + edge
+    let wave[5] = sign * pulse / 2
+    let wave[6] = start + step - edge
+    let wave[7] = sign * pulse / 2
+    let wave[8] = start + step
+    let wave[9] = 0
+    let wave[10] = tran_stop + 1n
+    let wave[11] = 0
+    alter @vdrive_p[pwl] = wave
+    let wave[5] = -sign * pulse / 2
+    let wave[7] = -sign * pulse / 2
+    alter @vdrive_n[pwl] = wave
+    tran 1p $&tran_stop
+    let decision = v(xcomparator.regen_a) - v(xcomparator.regen_b)
+    let reading = -1e3
+    meas tran decision_found find decision at=$&observe
+    let reading = decision_found
+    if reading < -1e2
+      echo "error: tile $&tile gave no decision reading"
+      quit 1
+    end
+    if sign > 0
+      let reading_positive = reading
+    end
+    let sign = sign - 2
   end
-  let response[tile] = (reading - base_decision) / (pulse * (step - edge))
+  let response[tile] = (reading_positive - reading) / (2 * pulse * (step - edge))
   let shown = response[tile]
   echo "noise_tile_$&tile = $&shown"
   let tile = tile + 1

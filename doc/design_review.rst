@@ -6,8 +6,10 @@ specification and the plan. They worked concrete cases through it by hand and re
 the faults below, each with its failing case. A second reading of the plan added the
 cases C1 and C2. After the first converter landed, a second review (R12 to R15) read the
 revised plan with the landed netlists and benches, and a review of that converter's runs
-gave the repairs D1 to D7. The mismatch and crossing runs added D8 and D9. The plan
-carries every fix, and no limit of the specification was eased.
+gave the repairs D1 to D7. The mismatch and crossing runs added D8 and D9. A third
+review (R16 to R25) read the plan as revised after the first release, and a reading of
+that release's waveforms gave the comparator repairs D10 to D13. The plan carries every
+fix, and no limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -226,8 +228,102 @@ carries every fix, and no limit of the specification was eased.
      - ``runs/mc_ss_1v08_m20.txt``. ``mc_ss_1v08_m20`` in ``signoff/pending`` keeps the
        row open with its figures.
 
+   * - D10
+     - The comparator kicked charge back onto the floating top plates. At tt and full
+       scale the held difference fell by 0.73% during evaluation and 0.16 mV of it was
+       still missing 0.9 ns into reset, because the tail floated in reset. At -full scale
+       decision 10 saw 0.51 mV of kick and the code came out 55 where the held value gives
+       54.53.
+     - serious
+     - A double-tail comparator. The input pair drives only the gates of the second
+       stage, and the tail and both drains are reset to ground at every decision, so no
+       node keeps charge from the last one.
+     - ``kickback`` bench and the ``comparator_kickback`` row of ``signoff/comparator.toml``
+       at every corner: 0.00014 to 0.00283 mV, the worst at ff_1v32_85 (extracted, ``signoff run signoff/comparator.toml``) (extracted, CI).
+   * - D11
+     - The offset sigma of the 30-sample run was 3.01 mV at tt and 5.57 mV at ff_1v32_85,
+       and the noise estimate 480, 342 and 608 uV, because the switched tail shrank the
+       integration window from 598 ps to 94 ps.
+     - serious
+     - A 2 by 0.25 um tail that saturates at the fast corner, a second stage whose pull-ups
+       let go near vdd less a PMOS threshold, and an NMOS gate capacitor on each drain.
+     - ``comparator_offset_corners`` (tt and ff_1v32_85, 30 samples) in
+       ``signoff/comparator.toml`` and ``comparator_noise`` at every corner in
+       ``signoff/ransca.toml``: 2.22 and 2.54 mV of offset sigma at tt and ff_1v32_85 (extracted, ``signoff run signoff/comparator.toml``), and 242, 263 and 281 uV of noise at ss_1v08_m20, tt and ff_1v32_85 (extracted comparator, ``scripts/comparator_noise.tcl``). The window moves by a factor of 1.97, from 779 ps at ss_1v08_m20 to 396 ps at ff_1v32_85, in the same noise runs.
+   * - D12
+     - Bottom plates held at VREF bounced 2.15 to 2.30 mV and those held at ground 1.68 to
+       1.83 mV under the same kick, so the common-mode kick became a difference of about
+       0.5 mV at full scale.
+     - serious
+     - Open. The drivers' final stages are not resized yet, and ``drivers_hold_aim`` in ``signoff/pending`` keeps the item open.
+     - ``drivers`` bench (``hold_mismatch_pct``) at the three corners: not run yet.
+   * - D13
+     - ``clk_b`` coupled 4.3 fF onto ``latch_n`` against 0.03 fF onto ``latch_p``, and a
+       dummy with source and drain on ``tail`` took the whole node's junction in the
+       extracted netlist.
+     - minor
+     - The comparator is redrawn mirror-symmetric with ``clk_b`` on a track of its own, and
+       each end dummy has its drain on vdd and its source on ``tail``.
+     - The coupling table in the datasheet, from ``signoff extract``, and LVS in
+       ``signoff/comparator.toml``.
+
 The second review also noted that the kit's Liberty puts the clock-to-output path of the
 logic at 0.91 to 1.06 ns, which straddles the 1.0 ns that the co-simulated logic
 assumes. The flow's SDC bounds that path at 1.0 ns at the slow corner, so a slower routed
 logic fails ``flow_setup``, and ``make margin`` shows how much later the logic may
 answer before a code changes. The flow is not built yet.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - Case
+     - Finding
+     - Severity
+     - Test or run that covers it
+   * - R16
+     - A 1 uA standby budget is spent by the clock input buffer alone.
+     - serious
+     - Not built yet. The power-down mode and its ``standby_ua`` rows are open.
+   * - R17
+     - Resting the DAC while stopped brings back R9's closing stress after a standby.
+     - serious
+     - Not built yet, with the power-down mode.
+   * - R18
+     - Clock gates and the clock buffer's share break the 1.0 ns bound.
+     - serious
+     - Not built yet. The logic has no clock gates, and ``flow_setup`` still bounds the
+       path at 1.0 ns.
+   * - R19
+     - The new benches do not fit the CPU left in CI.
+     - serious
+     - ``runs/ci_time.txt``, which records the CPU time of each bench of CI against the
+       12,000 CPU-seconds, with the ``kickback`` bench and the comparator rows at tt and
+       ff_1v32_85. ``logic_power`` and the standby are not built yet.
+   * - R20
+     - Raising ``idle`` at the code-load edge freezes ``valid`` or loses the last code.
+     - serious
+     - Not built yet, with the power-down mode.
+   * - R21
+     - The 59 dB claim did not follow from the plan's noise budget.
+     - minor
+     - ``sndr`` rows from the model at every corner: see the datasheet's results (CI).
+   * - R22
+     - A 50 uW logic aim lies below the floor of a synchronous logic.
+     - minor
+     - Not built yet. The ``logic_power`` bench is open.
+   * - R23
+     - The clock-gate latch sees ``enable`` unsynchronised.
+     - minor
+     - Not built yet, with the power-down mode.
+   * - R24
+     - "At most two conversions to the first correct code" admits a wrong valid code.
+     - minor
+     - Not built yet. ``wake_codes_wrong`` is open.
+   * - R25
+     - Figures of the logic power and of CI did not add up.
+     - minor
+     - None, text of the plan.

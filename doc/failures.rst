@@ -276,6 +276,66 @@ Offset search step on the threshold
    the latch was still undecided at the end of the run, and the run failed. The bench now
    takes an undecided step as the offset.
 
+Series second stage kept the window short at the fast corner
+   The first cut of the double tail put each second-stage NMOS, driven by its drain, in
+   series below its latch NMOS. The latch then starts when the drains reach about 0.75 V at
+   every corner, while the first-stage current grows about 2.9 times from ss_1v08_m20 to
+   ff_1v32_85, so the noise estimate's window went from 668 to 170 ps and the noise at
+   ff_1v32_85 was 408 uV with a 24 um pair (scratch decks, nominal models). A long 1 by 1 um
+   tail gave 1488 against 450 ps and a slow decision. NMOS gate capacitors on the drains
+   lengthened every window alike. The second stage now holds the latch nodes at vdd
+   through PMOS pull-ups driven by the drains, which let go near vdd less a PMOS threshold,
+   a level that rises with the supply as the current does.
+
+Latch pairs set the offset of the pull-up second stage
+   With the pull-ups and a latch tail switched by the clock, the 30-sample run gave 5.2,
+   6.0 and 5.8 mV of offset sigma at ss_1v08_m20, tt and ff_1v32_85 (schematic). A 10 mV
+   shift on one latch NMOS gate moved the offset by 5.5 mV at tt, against 1.9 mV for a
+   pull-up, so the latch took its decision before the drains had gained much. Pull-ups of
+   6 um, latch NMOS of 1.5 by 0.75 um and a 0.5 by 1 um latch tail, which fights the
+   pull-ups with little current, brought the shift to 3.1 mV at ff_1v32_85 and the
+   offset sigma to 1.47, 1.90 and 2.47 mV.
+
+Drawn latch nodes slowed the decision past 3 ns
+   The first drawing put about 14 fF of wiring on each drain and each latch node and
+   11.6 fF on the foot, and the 30 extracted samples at ss_1v08_m20 decided in 3.00 to
+   3.14 ns against the 3.0 ns row. A second drawing with the foot switches on the axis
+   and wider track spacing cut the foot to 6.9 fF and the drains to 11.2 fF but left the
+   latch nodes at 13.4 to 13.9 fF, and gave 3.09 ns. A latch tail of 1 by 1 um in place of
+   0.5 by 1 um regenerates the drawn nodes in time. A stronger first-stage tail made the
+   decision slower, because the latch then took over before the drains had gained much.
+
+Common-mode kick of 23 mV with the 24 um pair
+   The ``kickback`` bench's common mode rose by 9.4, 15.2 and 22.7 mV during evaluation at
+   ss_1v08_m20, tt and ff_1v32_85 on the first drawing (scratch deck on the extracted
+   netlist), against 2.5, 4.6 and 7.7 mV for the first release's comparator. The converter
+   at tt (schematic) gave 19.1 mV on the ``dac_cm`` row, which holds 20 mV. The tail swings
+   from ground to about 1 V and the pair's channel forms at every evaluation, and the
+   24 by 0.3 um pair carried three times the first release's gate area. A 16 by 0.2 um pair
+   brought the rise to 11.6 mV at ff_1v32_85 but gave 354 uV of noise and 3.23 mV of offset
+   there. MIM capacitors from the inputs to ``clk_b`` pulled the plates down at the clock
+   edge, while the pair's kick grows over the window, so the excursion kept its size. The
+   pair is now 20 by 0.2 um, and an NMOS gate capacitor on each drain lengthens the fast
+   window, which brings the noise and the offset at ff_1v32_85 back under their rows.
+
+Comparator power over its 40 uW budget
+   Clocked at 130 MHz in every cycle, the extracted comparator draws 51.7 uW at tt with
+   every decision alike and 61.1 uW with alternating decisions (scratch deck), against a
+   budget of 40 uW. The latch tail conducts from the clock edge and fights the pull-ups
+   until they let go, and the drains, the tail and their wiring charge to the supply at
+   every decision. A 0.5 by 1 um latch tail gave 48 uW but 3.14 ns at ss_1v08_m20, the
+   second drawing's shorter foot left the decision at 3.09 ns and was not kept, and a
+   stronger first-stage tail gave 54 uW and a slower decision. ``comparator_power_aim``
+   in ``signoff/pending`` keeps the budget open.
+
+The noise scan read reset feedthrough as a first lobe
+   At ff_1v32_85 the first tiles of the window scan, which began 50 ps before the clock's
+   50% point, gave a sensitivity as high as the main lobe. A transient with a 1 mV pulse
+   that ends while the inverted clock lets the drain resets go showed -0.32 mV kept on the
+   drain difference, the pulse edge's feedthrough through the pair's gate-drain
+   capacitance. The edge has no part in the pair's noise, and counting it lengthened the
+   window. The scan now starts when the inverted clock has fallen to 10% of the supply.
+
 Bootstrapped switch
 -------------------
 

@@ -1,48 +1,54 @@
-* StrongARM comparator
-* Junction areas follow the drawn layout: 0.34 um of diffusion at an outer contact, 0.38 um
-* between two gates of one diffusion, shared contacts split between their devices.
+* Double-tail comparator
+* Junction areas follow the drawn fingers: 0.34 um of diffusion at an outer contact,
+* 0.38 um between two gates, a shared contact split between its devices.
 
 .subckt comparator inp inn clk outp outn vdd vss
 
-* Invert the clock
-xclock_n clk_b clk vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ pulls the tail gate down fast at the rising edge
-xclock_p clk_b clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ drives the four reset gates and the tail off within 0.1 ns
+* Clock inverter
+xclock_n clk_b clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls the tail gate down at the rising edge
+xclock_p clk_b clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ turns the tail off and the resets on within the low phase
 
-* Tail
-xtail tail clk_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ keeps the tail near vdd, so the pair sees about 0.55 V of gate drive when slow and cold
-
-* Input pair
-* The pair is PMOS because the 0.5 V common mode leaves an NMOS pair almost no overdrive when slow and cold.
-* It is drawn as a common-centroid quad of 2 um finger pairs (ABBA) with a dummy finger at each end.
-xinput_a drain_a inp tail vdd sg13_lv_pmos w=8u l=0.3u ng=4 as=1.52p ad=1.52p ps=9.52u pd=9.52u $ area sets a 1.4 mV threshold sigma, long enough to damp the length draw
-xinput_b drain_b inn tail vdd sg13_lv_pmos w=8u l=0.3u ng=4 as=1.52p ad=1.52p ps=9.52u pd=9.52u $ matched to xinput_a
-xdummy_left tail vdd tail vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.38p ps=4.68u pd=2.38u $ one input finger, so the outer fingers have the same neighbours as the inner ones
-xdummy_right tail vdd tail vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.38p ps=4.68u pd=2.38u $ as xdummy_left
-
-* Regenerative latch
-* Each cross-coupled pair is drawn as single fingers interdigitated ABAB on one axis.
-xcross_pa regen_a regen_b drain_a vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ passes the drain charge on and pulls the winning side to vdd
-xcross_pb regen_b regen_a drain_b vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ matched to xcross_pa
-xcross_na regen_a regen_b vss vss sg13_lv_nmos w=1u l=0.2u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ narrow, it only loads the node until regeneration; 0.2 um trims its threshold draw
-xcross_nb regen_b regen_a vss vss sg13_lv_nmos w=1u l=0.2u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ matched to xcross_na
-
-* Reset while the clock is low
-xreset_drain_a drain_a clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, only empties the node within the low phase
+* First stage
+* The pair is PMOS because the 0.5 V common mode leaves an NMOS pair little overdrive when
+* slow and cold. Its drains drive only the gates of the second stage, so the regenerating
+* nodes never reach the input devices and their swing stays off the floating top plates.
+* In reset the tail and both drains sit at ground, which gives every decision one start.
+xtail tail clk_b vdd vdd sg13_lv_pmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ saturates at the fast corner, dropping 0.22 V, and drops 0.07 V when slow and cold (extracted)
+xtail_reset tail clk_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the tail at ground in reset, so it keeps no charge from the last decision
+xinput_a drain_a inp tail vdd sg13_lv_pmos w=20.04u l=0.2u ng=12 as=3.808p ad=3.808p ps=24.6u pd=24.6u $ width sets the noise near 0.3 mV, and the short gate keeps its channel charge, the common-mode kick, within the dac_cm budget
+xinput_b drain_b inn tail vdd sg13_lv_pmos w=20.04u l=0.2u ng=12 as=3.808p ad=3.808p ps=24.6u pd=24.6u $ matched to xinput_a, interleaved with it in a common-centroid row
+xdummy_left vdd vdd tail vdd sg13_lv_pmos w=1.67u l=0.2u as=0.317p ad=0.568p ps=2.05u pd=4.02u $ one input finger, so the end fingers have the same neighbours as the inner ones
+xdummy_right vdd vdd tail vdd sg13_lv_pmos w=1.67u l=0.2u as=0.317p ad=0.568p ps=2.05u pd=4.02u $ as xdummy_left
+xreset_drain_a drain_a clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, empties the drain within the low phase
 xreset_drain_b drain_b clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matched to xreset_drain_a
-xreset_regen_a regen_a clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, only empties the node within the low phase
-xreset_regen_b regen_b clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matched to xreset_regen_a
 
-* Buffer the decision nodes
-* Two inverters keep the latch off the decision nodes. A NOR input there loads its node
-* by the latch state and gave up to 2 mV of hysteresis at the fast hot corner.
-xsense_an sense_a_b regen_a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ smallest useful load on the decision node
-xsense_ap sense_a_b regen_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small load; the common-mode bump of about half the supply stays below its trip point
-xsense_bn sense_b_b regen_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror of xsense_an
-xsense_bp sense_b_b regen_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror of xsense_ap
-xdrive_an sense_a sense_a_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the NOR inputs
-xdrive_ap sense_a sense_a_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS for a fast rising set
-xdrive_bn sense_b sense_b_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of xdrive_an
-xdrive_bp sense_b sense_b_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror of xdrive_ap
+* Drain capacitors
+* Each gate capacitor inverts once its drain passes an NMOS threshold, which the drains
+* pass early at the fast corner and late when slow and cold, so it lengthens the fast
+* window most. Its source and drain both sit on vss, where the junction sees no voltage.
+xcap_a vss drain_a vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ brings the fast corner's window and noise within those of the others
+xcap_b vss drain_b vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xcap_a
+
+* Second stage
+* Each drain turns its pull-up off as it rises, and the latch below takes over from the
+* side that lets go first. The pull-ups let go near vdd less a PMOS threshold, which rises
+* with the supply as the first-stage current does, so the integration window stays within
+* a factor of 2 over the corners.
+xstage_a regen_a drain_a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ wide, so the drains carry most of the decision and the latch pair's mismatch counts less
+xstage_b regen_b drain_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ matched to xstage_a
+xcross_na regen_a regen_b foot vss sg13_lv_nmos w=1.5u l=0.75u ng=2 as=0.51p ad=0.51p ps=4.36u pd=4.36u $ long, it carries the largest share of the offset at the fast corner
+xcross_nb regen_b regen_a foot vss sg13_lv_nmos w=1.5u l=0.75u ng=2 as=0.51p ad=0.51p ps=4.36u pd=4.36u $ matched to xcross_na
+xcross_pa regen_a regen_b vdd vdd sg13_lv_pmos w=1u l=0.2u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ restores the losing node to vdd
+xcross_pb regen_b regen_a vdd vdd sg13_lv_pmos w=1u l=0.2u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ matched to xcross_pa
+xlatch_tail foot clk vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, so the latch fights the pull-ups with little current, and 1 um wide so that it regenerates the drawn latch nodes in time when slow and cold
+xreset_foot foot clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the foot at vdd in reset, where it would otherwise drift below the latch nodes
+
+* Sense inverters
+* Both latch nodes sit at vdd in reset and one falls, so each inverter gives one set input.
+xsense_an sense_a regen_a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small load on the latch node
+xsense_ap sense_a regen_a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS for a middle trip point
+xsense_bn sense_b regen_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror of xsense_an
+xsense_bp sense_b regen_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror of xsense_ap
 
 * NOR set-reset latch
 * sense_b high sets latch_p. Both sense nodes low hold the state through the reset phase.

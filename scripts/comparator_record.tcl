@@ -58,11 +58,18 @@ proc comparator_record::summary {offsets times} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     cd $comparator_record::root
     fconfigure stdout -buffering line
-    if {$argc != 0} {
-        puts stderr "usage: tclsh scripts/comparator_record.tcl"
+    if {$argc > 1} {
+        puts stderr "usage: tclsh scripts/comparator_record.tcl ?corner?"
         exit 2
     }
     set corner ss_1v08_m20
+    if {$argc == 1} {
+        set corner [lindex $argv 0]
+    }
+    if {$corner ni {tt ss_1v08_m20 ff_1v32_85}} {
+        puts stderr "comparator_record: no corner '$corner', expected tt, ss_1v08_m20 or ff_1v32_85"
+        exit 2
+    }
     set samples 30
     set jobs 4
     set out build/comparator/$corner
