@@ -328,6 +328,15 @@ Comparator power over its 40 uW budget
    stronger first-stage tail gave 54 uW and a slower decision. ``comparator_power_aim``
    in ``signoff/pending`` keeps the budget open.
 
+DC levels left their code centres with the new comparator
+   The CI run of bb9ac05 gave 0.467 LSB on the ``conversion_typical`` row at tt, against
+   0.165 before. The errors were odd in the input and repeated with the code position,
+   and the levels at plus and minus 0.438 V sat 0.033 LSB from a transition, while the
+   extracted comparator's own offset is 0.02 mV at tt. The new comparator loads the top
+   plates differently, so the converter's own transfer moved and the levels, placed at
+   the first release's code centres, no longer sat there. ``scripts/place_levels.tcl``
+   placed them again from that run's tt conversions.
+
 The noise scan read reset feedthrough as a first lobe
    At ff_1v32_85 the first tiles of the window scan, which began 50 ps before the clock's
    50% point, gave a sensitivity as high as the main lobe. A transient with a 1 mV pulse
