@@ -7,7 +7,7 @@ Design
 RANSCA is a 10-bit, 10 MS/s differential SAR ADC on IHP SG13G2 for the baseband of a
 low-IF receiver. It samples the input directly on the top plates of two 1024-unit
 cap_cmim arrays through bootstrapped sg13_lv switches, decides each bit with a
-PMOS-input StrongARM comparator and a NOR SR latch, and switches the array from a
+PMOS-input double-tail comparator and a NOR SR latch, and switches the array from a
 synchronous SAR register.
 
 Each binary weight of an array is two equal halves. One half rests on the reference and
@@ -106,8 +106,10 @@ Blocks
        capacitor, a charge PMOS whose bulk is on the boosted node, a cascoded gate
        discharge and a replica of the input wiring that cancels the feedthrough
    * - ``comparator`` (drawn)
-     - PMOS-input StrongARM (8 um by 0.3 um pair drawn as a common-centroid quad with
-       dummies), isolating inverters, NOR SR latch, output buffers
+     - PMOS-input double tail: a 20 by 0.2 um pair in a common-centroid row with end
+       dummies on a 2 by 0.25 um tail, NMOS gate capacitors on the drains, a second stage
+       of drain-driven pull-ups over a cross-coupled latch, sense inverters, NOR SR latch,
+       output buffers
    * - ``cdac``
      - 1024 unit cap_cmim of 1.16 by 1.16 um (about 2.2 fF), each its own instance,
        written by ``netlist/cdac.tcl``
@@ -127,9 +129,8 @@ converter simulates them as extracted from their layouts (C only). The arrays, d
 and clock buffer are schematic netlists with estimated wire loads, and the SAR logic is
 co-simulated through d_cosim. The real-number model takes its parameters from block runs
 on the same netlists at the same corner. The rows below come from the CI run of ``make
-test`` at commits c83780f, e644a8f and b7663eb, which gave the same figures. Each runs ``signoff
-run`` on all three configurations and gave SIGNOFF PASS on each, with all four planted
-faults caught.
+test`` at commit f2daca8, which ran ``signoff run`` on all three configurations and gave
+SIGNOFF PASS on each, with all four planted faults caught.
 
 .. list-table::
    :header-rows: 1
@@ -142,39 +143,37 @@ faults caught.
      - Netlist
    * - ``conversion_typical``, code error on 16 DC steps
      - 1 LSB at tt
-     - 0.165 LSB
-     -
-     -
+     - 0.019 LSB
      - extracted core
    * - ``conversion``, code error on 16 DC steps
      - 1 LSB
-     - 0.165 LSB
-     - 0.691 LSB
-     - 0.835 LSB
+     - 0.019 LSB
+     - 0.532 LSB
+     - 0.441 LSB
      - extracted core
    * - ``tone_conversion``, code error on 4 tone conversions
      - 1 LSB
-     - 0.391 LSB
-     - 0.646 LSB
-     - 0.666 LSB
+     - 0.472 LSB
+     - 0.524 LSB
+     - 0.560 LSB
      - extracted core
    * - ``dac_cm``, top-plate common mode
      - 20 mV
-     - 7.8 mV
-     - 7.8 mV
-     - 10.9 mV
+     - 11.2 mV
+     - 9.4 mV
+     - 15.2 mV
      - extracted core
    * - ``power``, transistor blocks and reference charge
      - 250 uW at tt
-     - 80.1 uW
-     - 70.6 uW
-     - 94.2 uW
+     - 101.5 uW
+     - 89.4 uW
+     - 119.0 uW
      - extracted core
    * - ``track_sfdr``, analog core with the DAC at rest
      - 65 dB
-     - 94.8 dB
-     - 78.3 dB
-     - 89.3 dB
+     - 94.6 dB
+     - 78.4 dB
+     - 89.6 dB
      - extracted core
    * - ``track_sfdr``, both switches alone
      - 65 dB
@@ -185,24 +184,24 @@ faults caught.
    * - ``comparator_decision``, worst of 30 samples
      - 3.0 ns at ss_1v08_m20
      -
-     - 2.228 ns
+     - 2.650 ns
      -
      - extracted comparator
    * - ``comparator_offset``, sigma of 30 samples
      - 5 mV at ss_1v08_m20 (stretch 3 mV)
      -
-     - 1.934 mV
+     - 2.052 mV
      -
      - extracted comparator
    * - ``sndr``, model, 1024 points at bin 441
      - 55 dB (stretch 58 dB)
-     - 58.86 dB
-     - 60.31 dB
-     - 57.99 dB
+     - 60.46 dB
+     - 61.29 dB
+     - 60.45 dB
      - model
    * - ``model_agreement``, model against transistors on 16 DC steps
      - 1 LSB
-     - 0 LSB
+     - 1 LSB
      - 1 LSB
      - 1 LSB
      - model and extracted core
@@ -237,22 +236,155 @@ faults caught.
      -
      - routed logic
 
-Power is a row at tt only. The other two corners are shown for reference.
+Power is a row at tt only. The other two corners are shown for reference, from the
+converter runs of ``signoff sim signoff/ransca.toml converter`` at those corners on the
+same design before the levels were placed again.
 
 .. image:: comparator_offset.png
    :alt: comparator offset histogram at ss_1v08_m20
 
 The histogram shows the 30 fixed-seed samples of the extracted comparator at ss_1v08_m20
-(``make comparator-record``, ``runs/comparator_ss_1v08_m20.txt``): mean -0.09 mV, sigma
-1.934 mV, worst decision 2.228 ns.
+(``make comparator-record``, ``runs/comparator_ss_1v08_m20.txt``): sigma 2.052 mV, worst
+decision 2.650 ns.
 
-The comparator rows are stated at ss_1v08_m20, where they hold. The same 30-sample run of
-the extracted comparator gives an offset sigma of 3.01 mV at tt and 5.54 mV at
-ff_1v32_85, with the worst decision at 0.94 and 0.60 ns (``signoff sim
-signoff/comparator.toml comparator --corner tt``, and ``--corner ff_1v32_85``). These two
-runs are not kept in ``runs/``, and they used the comparator bench at its earlier 5 ps
-step. At the fast, hot corner the offset sigma is above the
-5 mV that the row allows at ss_1v08_m20.
+Comparator
+~~~~~~~~~~
+
+The comparator is a double tail. While ``clk`` is low, the tail and both first-stage
+drains sit at ground and the latch nodes and the foot at vdd. When ``clk`` rises, the
+2 by 0.25 um tail lets current into the input pair, and the pair charges its two drains
+at rates set by the input difference. Each drain drives a PMOS pull-up that holds its
+latch node at vdd, and the pull-up of the faster drain lets go first, near vdd less a
+PMOS threshold. The cross-coupled latch below, fed by a long latch tail, then pulls that
+node down, and its sense inverter sets the NOR latch. The input devices see only the
+drains and never the regenerating nodes, and every node starts each decision at its
+reset level, so the charge that the pair draws from the floating top plates during a
+decision returns at reset.
+
+The tail saturates at the fast corner and drops about 0.07 V when slow and cold, and
+the pull-ups let go at a level that rises with the supply as the tail current does.
+The NMOS gate capacitor on each drain inverts once its drain passes an NMOS threshold,
+which happens early at the fast corner, and lengthens the fast window most. The
+integration window therefore moves by a factor of 1.97 over the corners, where the
+first release's switched tail moved it by 6.4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v08_m20
+     - ff_1v32_85
+     - Run
+   * - offset sigma, 30 fixed-seed samples
+     - 2.22 mV
+     - 2.05 mV
+     - 2.54 mV
+     - CI of f2daca8, extracted
+   * - worst decision of 30 samples, 1 mV beyond the offset
+     -
+     - 2.650 ns
+     -
+     - as above
+   * - ``kick_mv``, change of the held difference over one decision
+     - 0.60 uV
+     - 0.14 uV
+     - 2.83 uV
+     - ``kickback`` bench in the same CI run
+   * - ``kick_cm_mv``, the same for the common mode
+     - 0.25 uV
+     - 0.10 uV
+     - 1.32 uV
+     - as above
+   * - common-mode rise of the held plates during evaluation
+     - 10.0 mV
+     - 6.8 mV
+     - 14.1 mV
+     - scratch copy of the ``kickback`` deck, extracted
+   * - noise estimate
+     - 263 uV
+     - 242 uV
+     - 281 uV
+     - model bench in the same CI run, extracted
+   * - integration window of the noise estimate
+     - 488 ps
+     - 779 ps
+     - 396 ps
+     - ``scripts/comparator_noise.tcl`` on the extracted comparator of bb9ac05
+   * - power at 130 MHz in every cycle, alternating decisions
+     - 61.1 uW
+     - 49.0 uW
+     - 78.3 uW
+     - scratch deck, extracted
+   * - power at 130 MHz in every cycle, every decision alike
+     - 51.7 uW
+     -
+     -
+     - as above
+
+At the five crossings of the ranges, without mismatch, the extracted comparator decides
+in 1.557 ns (ss_1v32_m20), 2.030 ns (ff_1v08_85), 2.984 ns (ss_1v08_85), 2.606 ns
+(ss_bcs_1v08_m20) and 1.505 ns (ff_wcs_1v32_85), with offsets within 0.12 mV (``signoff
+sim bench/crossings.toml comparator`` at those corners on commit bb9ac05). The slow hot
+crossing leaves 16 ps to the 3.0 ns that the decision row holds at ss_1v08_m20, and a
+sample with mismatch there would take longer, because the latch regenerates more
+slowly hot than cold. ``runs/crossings.txt`` still holds the first release's
+comparator, since ``make crossings`` was not run again in full.
+
+The kick over a whole decision is a few microvolts, because every node returns to its
+reset level. While the comparator evaluates, the pair's channel and the rising tail and
+drains lift both plates together, by up to 14.1 mV at ff_1v32_85, and that rise returns
+at reset. It counts in ``dac_cm``. A 24 by 0.3 um pair lifted them by 22.7 mV at
+ff_1v32_85 (Design failures, Comparator).
+
+The comparator draws more than its 40 uW budget at tt. In the converter it decides ten
+times in thirteen cycles, which gives 40 to 47 uW. ``comparator_power_aim`` in
+``signoff/pending`` keeps the budget open.
+
+The noise estimate counts the first stage only. A 10 mV threshold shift on one latch
+NMOS moves the offset by 2.0 mV at ff_1v32_85 and 1.4 mV at tt (schematic), so the latch's
+own noise enters divided by five to seven, and it is not in the figure.
+
+The clock couplings onto each differential pair of the extracted comparator (``signoff
+extract signoff/comparator.toml comparator``, C only, summed per net pair by a scratch
+reader, not by a committed check) match within 10%:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Pair
+     - a or p side
+     - b or n side
+   * - ``clk_b``
+     - ``drain_a``, ``drain_b``
+     - 0.106 fF
+     - 0.106 fF
+   * - ``clk_b``
+     - ``regen_a``, ``regen_b``
+     - 0.168 fF
+     - 0.168 fF
+   * - ``clk_b``
+     - ``sense_a``, ``sense_b``
+     - 0.061 fF
+     - 0.061 fF
+   * - ``clk_b``
+     - ``latch_p``, ``latch_n``
+     - 0.083 fF
+     - 0.087 fF
+   * - ``clk_b``
+     - ``outp``, ``outn``
+     - 0.036 fF
+     - 0.038 fF
+   * - ``clk``
+     - ``latch_p``, ``latch_n``
+     - 0.005 fF
+     - under 0.001 fF
+
+Every other clock coupling onto ``inp``, ``inn`` and the pairs above is under 0.001 fF.
+Each end dummy has its drain on vdd and its source on ``tail``. The two drain capacitors
+have source and drain on vss, so Magic writes the vss node's junction (78.4 um², 478 um)
+onto one of them, where it lies between vss and vss and has no effect.
 
 The logic, flow and model rows are judged once, in the column that signoff names tt.
 The logic bench and the reset test simulate RTL, and the flow judges its own slow and
@@ -403,24 +535,22 @@ comparator and switches extracted. The cubic fits the seven held levels within 3
      - ss_1v08_m20
      - ff_1v32_85
    * - SNDR
-     - 58.86 dB
-     - 60.31 dB
-     - 57.99 dB
+     - 60.46 dB
+     - 61.29 dB
+     - 60.45 dB
    * - SFDR
-     - 78.58 dB
-     - 78.85 dB
-     - 77.26 dB
+     - 78.25 dB
+     - 80.38 dB
+     - 77.93 dB
    * - comparator noise estimate
-     - 480 uV
-     - 342 uV
-     - 608 uV
+     - 262.5 uV
+     - 242.0 uV
+     - 281.3 uV
 
-These come from the model bench in the CI run of commit c83780f. ``make model CORNER=tt``
-gives the same tt column. The SNDR
-stretch row of 58 dB is missed by 0.01 dB at ff_1v32_85. The plan's noise budget gives
-the comparator 0.40 mV rms, and the estimate is over it at tt and ff_1v32_85, where the
-integration window is short (177 and 94 ps against 598 ps at ss_1v08_m20). The input
-pair gives nearly all of the noise.
+These come from the model bench in the CI run of commit bb9ac05, with the reworked
+comparator extracted. The SNDR stretch row of 58 dB holds at every corner, where the
+first release missed it by 0.01 dB at ff_1v32_85. The plan's budget (R21) gives 59.4 dB
+with 0.35 mV of comparator noise, and the estimate lies under that at every corner.
 
 .. image:: model_spectrum.png
    :alt: model spectrum at bin 441
@@ -499,29 +629,30 @@ Power
      - ff_1v32_85
      - Run
    * - transistor blocks and reference charge
-     - 80.1 uW
-     - 70.6 uW
-     - 94.2 uW
-     - ``power_uw`` of the converter bench (extracted core)
+     - 101.5 uW
+     - 89.4 uW
+     - 119.0 uW
+     - ``power_uw`` of the converter bench (extracted core), CI of f2daca8 at tt and
+       converter runs of bb9ac05 at the other corners
    * - SAR logic at 130 MHz
      - 517.5 uW
      - 517.5 uW
      - 517.5 uW
      - ``make flow``, typical Liberty at every corner
    * - total
-     - 597.6 uW
-     - 588.1 uW
-     - 611.7 uW
+     - 619.0 uW
+     - 606.9 uW
+     - 636.5 uW
      -
    * - Walden figure of merit, total
-     - 83.4 fJ/step
-     - 69.4 fJ/step
-     - 94.4 fJ/step
-     - with the model's SNDR
+     - 71.8 fJ/step
+     - 64.0 fJ/step
+     - 74.0 fJ/step
+     - with the model's SNDR (CI of f2daca8)
    * - Walden figure of merit, analog only
-     - 11.2 fJ/step
-     - 8.3 fJ/step
-     - 14.5 fJ/step
+     - 11.8 fJ/step
+     - 9.4 fJ/step
+     - 13.8 fJ/step
      - with the model's SNDR
 
 The figure of merit is P / (2^ENOB fs) with ENOB = (SNDR - 1.76) / 6.02 and fs = 10 MS/s.
@@ -543,8 +674,8 @@ Area
      - Area
      - Source
    * - ``comparator``
-     - 35.7 by 15.4 um
-     - 550 um²
+     - 36.2 by 22.6 um
+     - 817 um²
      - drawn (``signoff run signoff/comparator.toml``)
    * - ``bootstrap_switch``, two placed
      - 110 by 30 um each
@@ -583,13 +714,14 @@ Noise
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the
 comparator noise is an estimate. ``scripts/comparator_noise.tcl`` first measures the
-StrongARM's integration window at the corner with short input pulses in transient, then
-holds the integrating nodes at their mean level over that window and runs ``.ac`` and
-``.noise`` from 1 kHz to 100 GHz. The output noise is weighted by an ideal integrator over
-the window and referred to the input by the gain. The estimate is 480 uV rms at tt,
-342 uV at ss_1v08_m20 and 608 uV at ff_1v32_85, on the extracted comparator (the model
-bench of the CI run of commit c83780f, which prints it as an estimate at every corner). The input pair gives nearly all of
-it, mostly channel thermal noise, and flicker noise is about 4%.
+comparator's integration window at the corner with pairs of short input pulses of both
+signs in transient, starting when the inverted clock has released the drain resets, then
+holds the drains and the latch nodes at their mean levels over that window and runs
+``.ac`` and ``.noise`` from 1 kHz to 100 GHz. The output noise is weighted by an ideal
+integrator over the window and referred to the input by the gain. The estimate is
+262.5 uV rms at tt, 242.0 uV at ss_1v08_m20 and 281.3 uV at ff_1v32_85, on the extracted
+comparator (the model bench of the CI run of commit bb9ac05, which prints it as an
+estimate at every corner). It counts the first stage only (see Comparator).
 
 The sampled kT/C noise of 2.305 pF, the top-plate capacitance of ``make model CORNER=tt``,
 is 42 uV rms on each side at tt. The model adds both

@@ -239,7 +239,8 @@ fix, and no limit of the specification was eased.
        stage, and the tail and both drains are reset to ground at every decision, so no
        node keeps charge from the last one.
      - ``kickback`` bench and the ``comparator_kickback`` row of ``signoff/comparator.toml``
-       at every corner: 0.00014 to 0.00283 mV, the worst at ff_1v32_85 (extracted, ``signoff run signoff/comparator.toml``) (extracted, CI).
+       at every corner: 0.00014 to 0.00283 mV, the worst at ff_1v32_85 (extracted, CI of
+       f2daca8).
    * - D11
      - The offset sigma of the 30-sample run was 3.01 mV at tt and 5.57 mV at ff_1v32_85,
        and the noise estimate 480, 342 and 608 uV, because the switched tail shrank the
@@ -249,7 +250,11 @@ fix, and no limit of the specification was eased.
        let go near vdd less a PMOS threshold, and an NMOS gate capacitor on each drain.
      - ``comparator_offset_corners`` (tt and ff_1v32_85, 30 samples) in
        ``signoff/comparator.toml`` and ``comparator_noise`` at every corner in
-       ``signoff/ransca.toml``: 2.22 and 2.54 mV of offset sigma at tt and ff_1v32_85 (extracted, ``signoff run signoff/comparator.toml``), and 242, 263 and 281 uV of noise at ss_1v08_m20, tt and ff_1v32_85 (extracted comparator, ``scripts/comparator_noise.tcl``). The window moves by a factor of 1.97, from 779 ps at ss_1v08_m20 to 396 ps at ff_1v32_85, in the same noise runs.
+       ``signoff/ransca.toml``: 2.22 and 2.54 mV of offset sigma at tt and ff_1v32_85,
+       and 242.0, 262.5 and 281.3 uV of noise at ss_1v08_m20, tt and ff_1v32_85
+       (extracted, CI of f2daca8). The window moves by a factor of 1.97, from 779 ps at
+       ss_1v08_m20 to 396 ps at ff_1v32_85 (``scripts/comparator_noise.tcl`` on the
+       extracted comparator of bb9ac05).
    * - D12
      - Bottom plates held at VREF bounced 2.15 to 2.30 mV and those held at ground 1.68 to
        1.83 mV under the same kick, so the common-mode kick became a difference of about
@@ -300,9 +305,9 @@ Third review
    * - R19
      - The new benches do not fit the CPU left in CI.
      - serious
-     - ``runs/ci_time.txt``, which records the CPU time of each bench of CI against the
-       12,000 CPU-seconds, with the ``kickback`` bench and the comparator rows at tt and
-       ff_1v32_85. ``logic_power`` and the standby are not built yet.
+     - ``runs/ci_time.txt``: the CI run of f2daca8, with the ``kickback`` bench and the
+       comparator rows at tt and ff_1v32_85, took 9,810 CPU-seconds against 12,000 and
+       28.4 minutes. ``logic_power`` and the standby are not built yet.
    * - R20
      - Raising ``idle`` at the code-load edge freezes ``valid`` or loses the last code.
      - serious
@@ -310,7 +315,8 @@ Third review
    * - R21
      - The 59 dB claim did not follow from the plan's noise budget.
      - minor
-     - ``sndr`` rows from the model at every corner: see the datasheet's results (CI).
+     - ``sndr`` rows from the model at every corner: 60.46, 61.29 and 60.45 dB at tt,
+       ss_1v08_m20 and ff_1v32_85 against the stretch of 58 dB (CI of f2daca8).
    * - R22
      - A 50 uW logic aim lies below the floor of a synchronous logic.
      - minor

@@ -16,7 +16,7 @@ stretches the range to about 2.09 Vpp.
                    │          ┌───────────┴──┐   topp  ┌──────────────┐
                    │  ┌──────►│ bootstrap    ├────┬───►│              │ comp_p
                    │  │       │ switch       │    │    │  PMOS-input  ├────────┐
-                   │  │       └──────────────┘  ┌─┴──┐ │  StrongARM   │ comp_n │
+                   │  │       └──────────────┘  ┌─┴──┐ │  double tail │ comp_n │
                    └──┼──────►┌──────────────┐  │cdac│ │  + NOR latch ├──────┐ │
                       │ range │ dac_drivers  ├─►│ P  │ └──────▲───────┘      │ │
                       │ ┌────►│ (P side)     │  └────┘        │ clk_comp     │ │
@@ -40,28 +40,35 @@ is `make test` on a clean clone, in the run named below the table.
 
 | Row | Limit | tt | ss_1v08_m20 | ff_1v32_85 | Netlist | Run |
 |---|---|---|---|---|---|---|
-| `conversion_typical`, code error on 16 DC steps | 1 LSB at tt | 0.165 LSB | | | extracted core | CI |
-| `conversion`, code error on 16 DC steps | 1 LSB | 0.165 LSB | 0.691 LSB | 0.835 LSB | extracted core | CI |
-| `tone_conversion`, code error on 4 tone conversions | 1 LSB | 0.391 LSB | 0.646 LSB | 0.666 LSB | extracted core | CI |
-| `dac_cm`, top-plate common mode through a conversion | 20 mV | 7.8 mV | 7.8 mV | 10.9 mV | extracted core | CI |
-| `power`, transistor blocks and reference charge | 250 uW at tt | 80.1 uW | 70.6 uW | 94.2 uW | extracted core | CI |
-| `track_sfdr`, analog core with the DAC at rest | 65 dB | 94.8 dB | 78.3 dB | 89.3 dB | extracted core | CI |
+| `conversion_typical`, code error on 16 DC steps | 1 LSB at tt | 0.019 LSB | | | extracted core | CI |
+| `conversion`, code error on 16 DC steps | 1 LSB | 0.019 LSB | 0.532 LSB | 0.441 LSB | extracted core | CI |
+| `tone_conversion`, code error on 4 tone conversions | 1 LSB | 0.472 LSB | 0.524 LSB | 0.560 LSB | extracted core | CI |
+| `dac_cm`, top-plate common mode through a conversion | 20 mV | 11.2 mV | 9.4 mV | 15.2 mV | extracted core | CI |
+| `power`, transistor blocks and reference charge | 250 uW at tt | 101.5 uW | | | extracted core | CI |
+| `track_sfdr`, analog core with the DAC at rest | 65 dB | 94.6 dB | 78.4 dB | 89.6 dB | extracted core | CI |
 | `track_sfdr`, both switches alone | 65 dB | 98.3 dB | 89.1 dB | 89.4 dB | extracted switch | CI |
-| `comparator_decision`, worst of 30 samples | 3.0 ns at ss_1v08_m20 | | 2.228 ns | | extracted comparator | CI |
-| `comparator_offset`, sigma of 30 samples | 5 mV at ss_1v08_m20 | | 1.934 mV | | extracted comparator | CI |
-| `comparator_offset_stretch` | 3 mV at ss_1v08_m20 | | 1.934 mV | | extracted comparator | CI |
-| `sndr`, model tone at bin 441 of 1024 | 55 dB (stretch 58 dB) | 58.86 dB | 60.31 dB | 57.99 dB | model | CI |
-| `model_agreement`, model against transistors on 16 DC steps | 1 LSB | 0 LSB | 1 LSB | 1 LSB | model and extracted core | CI |
+| `comparator_decision`, worst of 30 samples | 3.0 ns at ss_1v08_m20 | | 2.650 ns | | extracted comparator | CI |
+| `comparator_offset`, sigma of 30 samples | 5 mV at ss_1v08_m20 | | 2.052 mV | | extracted comparator | CI |
+| `comparator_offset_stretch` | 3 mV at ss_1v08_m20 | | 2.052 mV | | extracted comparator | CI |
+| `sndr`, model tone at bin 441 of 1024 | 55 dB (stretch 58 dB) | 60.46 dB | 61.29 dB | 60.45 dB | model | CI |
+| `model_agreement`, model against transistors on 16 DC steps | 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and extracted core | CI |
 | `logic_bench`, failures | 0 | 0 | | | RTL with the model | CI |
 | `logic_reset`, unknown outputs after reset | 0 | 0 | | | RTL in Icarus | CI |
 | `flow_routing`, routed violations | 0 | 0 | | | routed logic | CI |
 | `flow_setup`, slow Liberty, 5% derate | 0 ns | 0.130 ns | | | routed logic | CI |
 | `flow_hold`, fast Liberty, 5% derate | 0 ns | 0.120 ns | | | routed logic | CI |
 
-Power is judged at tt only, and the other two corners are shown for reference. The
-SAR logic adds 517.5 uW at 130 MHz (`make flow`, typical Liberty), almost all of it
-clocking, so the whole converter takes about 0.6 mW at tt and its Walden figure of merit
-is 83 fJ/step with the model's SNDR. The logic, flow and model rows stand in the tt
+The project holds the reworked comparator to rows of its own beside the locked ones.
+
+| Row | Limit | tt | ss_1v08_m20 | ff_1v32_85 | Netlist | Run |
+|---|---|---|---|---|---|---|
+| `comparator_kickback`, change of the held difference over one decision | 0.1 mV | 0.6 uV | 0.14 uV | 2.83 uV | extracted comparator | CI |
+| `comparator_offset_corners`, sigma of 30 samples | 3 mV at tt and ff_1v32_85 | 2.219 mV | | 2.540 mV | extracted comparator | CI |
+| `comparator_noise`, `.noise` estimate | 0.35 mV | 262.5 uV | 242.0 uV | 281.3 uV | extracted comparator | CI |
+
+Power is judged at tt only. The reworked comparator raised it from 80.1 to 101.5 uW.
+The SAR logic adds 517.5 uW at 130 MHz (`make flow`, typical Liberty), almost all of it
+clocking, so the whole converter takes about 0.62 mW at tt. The logic, flow and model rows stand in the tt
 column, because the logic bench simulates RTL and the flow judges its own Liberty
 corners. The
 comparator rows come out the same in `signoff/ransca.toml` and in
@@ -71,14 +78,14 @@ allowance for offset. `make mc CORNER=ss_1v08_m20` finds five of eight mismatch 
 over the code row and four over the tone row, most likely from the untrimmed comparator
 offset, and `signoff/pending` lists them.
 
-The figures come from the CI runs of commits c83780f, e644a8f and b7663eb, which have the
-same netlists, benches, model and configurations as this one and gave the same figures. All
-three configurations gave SIGNOFF PASS, and all four planted faults were caught. The
-first run took 23.7 minutes of wall time and 9,177 CPU-seconds on 8 cores on an
-otherwise idle machine, and the second 29.9 minutes and 10,385 CPU-seconds with a `make
-sim` running beside it. The run of b7663eb took 26.1 minutes and 10,082 CPU-seconds
-(`runs/ci_time.txt`). Other work on the machine moves each deck's
-CPU time by up to 30%.
+The figures come from the CI run of commit f2daca8 on a clean clone with an empty HOME.
+All three configurations gave SIGNOFF PASS, and all four planted faults were caught. It
+took 28.4 minutes of wall time and 9,810 CPU-seconds on 8 cores, with a two-process
+driver study running beside it (`runs/ci_time.txt`). The CI run of bb9ac05, the same
+design before the DC levels were placed again at its code centres, gave the same
+comparator, model and track figures. Other work on the machine moves each deck's CPU time
+by up to 30%. The datasheet gives the comparator's other figures and the runs that made
+them.
 
 The aims that three recorded attempts left unmet are listed in `signoff/pending`, each
 with its best figure, and `make test` prints them.
@@ -87,7 +94,7 @@ with its best figure, and `make test` prints them.
 
 | Cell | Size | Area | DRC | LVS | Wiring from extraction |
 |---|---|---|---|---|---|
-| `comparator` | 35.7 by 15.4 um | 550.2 um² | 0 errors | match | 88.7 fF |
+| `comparator` | 36.2 by 22.6 um | 816.8 um² | 0 errors | match | 119.4 fF |
 | `bootstrap_switch` (placed twice) | 110 by 30 um | 3341.3 um² | 0 errors | match | 177.8 fF |
 
 The layouts are drawn by `layout/comparator.tcl` and `layout/bootstrap_switch.tcl`
@@ -121,7 +128,7 @@ together and repeats each one's verdict at the end.
 | `make margin CORNER=ss_1v08_m20` | Delays the co-simulated logic from 1.0 to 2.0 ns in 0.25 ns steps and writes `runs/margin_CORNER.txt` | 18 min, shared with two other converter runs |
 | `make crossings` | Runs the comparator, switch-alone track, driver and clock-buffer benches at the five crossings and writes `runs/crossings.txt` | 13 min, shared with other runs |
 | `make blocks CORNER=tt` | Runs the driver and clock-buffer benches at one corner | 7 min |
-| `make comparator-record` | Runs the comparator bench's 30 fixed-seed samples at ss_1v08_m20 and writes each sample's offset and decision time to `runs/comparator_ss_1v08_m20.txt` | 2 min |
+| `make comparator-record CORNER=ss_1v08_m20` | Runs the comparator bench's 30 fixed-seed samples at the corner (ss_1v08_m20 when CORNER is not given, or tt, or ff_1v32_85) and writes each sample's offset and decision time to `runs/comparator_CORNER.txt` | 3 min |
 | `make layout` | Draws both cells into `build/layout/` | under 10 s |
 | `make extract` | Extracts both cells into `build/extracted/` | about 1 min |
 | `make plots` | Draws the pictures of both cells and the datasheet's curves from the records in `runs/` into `doc/`, installing matplotlib for python3 if it is missing | under 1 min |
