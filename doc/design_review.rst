@@ -260,8 +260,13 @@ fix, and no limit of the specification was eased.
        1.83 mV under the same kick, so the common-mode kick became a difference of about
        0.5 mV at full scale.
      - serious
-     - Open. The drivers' final stages are not resized yet, and ``drivers_hold_aim`` in ``signoff/pending`` keeps the item open.
-     - ``drivers`` bench (``hold_mismatch_pct``) at the three corners: not run yet.
+     - Open. Three sizings of the final stages did not match the hold impedance without
+       raising the common mode (design failures, DAC drivers), and ``drivers_hold_aim`` in
+       ``signoff/pending`` keeps the item open.
+     - A scratch copy of the ``drivers`` bench with an AC probe at 300 MHz, checked
+       against ideal drivers of known resistance: +29.9%, +43.6% and -14.1% at tt,
+       ss_1v08_m20 and ff_1v32_85 on the landed drivers. The committed bench does not
+       print the figure yet.
    * - D13
      - ``clk_b`` coupled 4.3 fF onto ``latch_n`` against 0.03 fF onto ``latch_p``, and a
        dummy with source and drain on ``tail`` took the whole node's junction in the

@@ -83,6 +83,20 @@ Driver delay over its budget at the slow corner
    and the settling margin run (``make margin``) measures what is left of the settling
    share.
 
+Hold impedance of the bottom plates did not match
+   A bottom plate held at VREF by its final PMOS and one held at ground by its final NMOS
+   should present the same impedance, so that the comparator's common-mode kick stays
+   common mode. A scratch copy of the ``drivers`` bench with an AC probe at 300 MHz, checked
+   against ideal drivers of known resistance, read 174.65 against 135.06 ohm at weight 256
+   at tt, a mismatch of +29.9%, +43.6% at ss_1v08_m20 and -14.1% at ff_1v32_85. The PMOS
+   hold resistance spreads about 20% over the corners and the NMOS about 3%, so widths
+   alone reach about 16.5% at best. Final PMOS of 0.25 um matched within 5.1% but lifted
+   the common-mode figures to 20 to 60 mV, because their edges no longer track the NMOS. A
+   series rppd resistor with larger devices matched within 6.7% but gave 19.67 mV of
+   common mode at ff_1v32_85 and drew 27% more from VREF. The shared VREF path also moves
+   with the kick, by 3.8% of the top-plate common mode at tt, which a single-plate figure
+   does not see. ``drivers_hold_aim`` in ``signoff/pending`` keeps the item open.
+
 Common-mode dip followed the supply
    The ``drivers`` bench (schematic, landed netlists) gave a dip of -17.2 mV at
    ss_1v08_m20 and +24.7 mV at the same process and temperature with 1.32 V, and

@@ -66,6 +66,11 @@ The project holds the reworked comparator to rows of its own beside the locked o
 | `comparator_offset_corners`, sigma of 30 samples | 3 mV at tt and ff_1v32_85 | 2.219 mV | | 2.540 mV | extracted comparator | CI |
 | `comparator_noise`, `.noise` estimate | 0.35 mV | 262.5 uV | 242.0 uV | 281.3 uV | extracted comparator | CI |
 
+The two 30-sample runs at tt and ff_1v32_85 run in CI with `signoff/comparator.toml`, within
+its CPU bound, so they need no separate record. The comparator still draws more than its
+40 uW budget, and the drivers do not yet hold both kinds of bottom plate through the same
+impedance. `signoff/pending` keeps both open with their figures.
+
 Power is judged at tt only. The reworked comparator raised it from 80.1 to 101.5 uW.
 The SAR logic adds 517.5 uW at 130 MHz (`make flow`, typical Liberty), almost all of it
 clocking, so the whole converter takes about 0.62 mW at tt. The logic, flow and model rows stand in the tt
