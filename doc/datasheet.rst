@@ -396,9 +396,10 @@ Mismatch and settling margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make mc CORNER=ss_1v08_m20`` runs the converter bench on the extracted core at
-ss_1v08_m20 with 8 fixed-seed mismatch samples of the kit's statistical models. The
-record is ``runs/mc_ss_1v08_m20.txt``. Without mismatch the same bench gives 0.691 LSB of
-code error at ss_1v08_m20 (the 1.0 ns step of ``make margin``).
+ss_1v08_m20 with 8 fixed-seed mismatch samples of the kit's statistical models, here on
+commit f2daca8 with the reworked comparator. The record is ``runs/mc_ss_1v08_m20.txt``.
+Without mismatch the same bench gives 0.532 LSB of code error at ss_1v08_m20 (the
+1.0 ns step of ``make margin``).
 
 .. list-table::
    :header-rows: 1
@@ -409,64 +410,62 @@ code error at ss_1v08_m20 (the 1.0 ns step of ``make margin``).
      - Common mode (mV)
      - Power (uW)
    * - 1
-     - 0.881
-     - 0.772
-     - 12.2
-     - 70.5
+     - 1.518
+     - 1.032
+     - 15.6
+     - 89.4
    * - 2
-     - 2.232
-     - 1.812
-     - 8.8
-     - 70.5
+     - 2.002
+     - 2.035
+     - 9.3
+     - 89.5
    * - 3
-     - 1.071
-     - 1.122
-     - 13.4
-     - 70.5
+     - 0.789
+     - 0.615
+     - 13.1
+     - 89.4
    * - 4
-     - 0.586
-     - 0.427
-     - 9.2
-     - 70.6
+     - 1.579
+     - 1.649
+     - 9.5
+     - 89.5
    * - 5
-     - 1.085
-     - 0.804
-     - 10.1
-     - 70.5
+     - 1.679
+     - 1.726
+     - 12.0
+     - 89.3
    * - 6
-     - 1.613
-     - 1.620
-     - 12.7
-     - 70.6
+     - 0.987
+     - 0.881
+     - 16.6
+     - 89.4
    * - 7
-     - 2.378
-     - 1.949
-     - 10.7
-     - 70.5
+     - 1.098
+     - 0.980
+     - 11.2
+     - 89.2
    * - 8
-     - 0.726
-     - 0.655
-     - 18.5
-     - 70.5
+     - 1.061
+     - 1.207
+     - 9.2
+     - 89.6
 
-Samples 2, 3, 5, 6 and 7 miss the code row and samples 2, 3, 6 and 7 the tone row, and
-``mc_ss_1v08_m20`` in ``signoff/pending`` keeps them open. Every sample keeps the common
-mode within the 20 mV row. Sample 8 reaches 18.5 mV, over the aim of 15 mV, at the
-weight-256 step, where the common mode rises in that sample, so the PMOS rise leads. The
-code and tone rows judge each code against the ideal transfer with no allowance for
-offset, and one LSB is about 2 mV at the top plates. Samples 2 and 7 convert one to two
-codes high at every step, as the comparator's untrimmed offset would, whose sigma is
-1.93 mV at this corner. Three sizing attempts on the comparator showed that an offset
-small enough for every sample to pass (about 0.25 mV sigma) is out of reach without a
-trim (Design failures, Comparator). The mismatch draws depend on the netlist's devices,
-so removing the four MIM units of the earlier feedthrough cancellation drew new
-samples, and the misses moved from samples 2, 4 and 8.
+Samples 1, 2, 4, 5, 7 and 8 miss the code row and samples 1, 2, 4, 5 and 8 the tone row,
+and ``mc_ss_1v08_m20`` in ``signoff/pending`` keeps them open. Every sample keeps the
+common mode within the 20 mV row, and samples 1 and 6 go over the aim of 15 mV. The code
+and tone rows judge each code against the ideal transfer with no allowance for offset,
+and one LSB is about 2 mV at the top plates. The reworked comparator's offset sigma is
+2.05 mV at this corner, against 1.93 mV for the first release's, and the new netlist
+draws new samples, so six samples miss where five did before. An offset small enough for
+every sample to pass (about 0.25 mV sigma) is out of reach without a trim (Design
+failures, Comparator).
 
 ``make margin CORNER=ss_1v08_m20`` delays the co-simulated logic from 1.0 to 2.0 ns in
-0.25 ns steps on the same core without mismatch. All 16 DC codes stay as at 1.0 ns, and
-the code and tone rows hold at every step, so the settling share keeps at least 1.0 ns of
-margin (``runs/margin_ss_1v08_m20.txt``). The tone's codes move by a few tenths of an LSB
-between steps, because the delay also moves the instant at which the switches open.
+0.25 ns steps on the same core without mismatch, on commit f2daca8. All 16 DC codes stay
+as at 1.0 ns, and the code and tone rows hold at every step, so the settling share keeps
+at least 1.0 ns of margin (``runs/margin_ss_1v08_m20.txt``). The tone's codes move by a
+few tenths of an LSB between steps, because the delay also moves the instant at which the
+switches open.
 
 Tone
 ~~~~

@@ -79,9 +79,9 @@ corners. The
 comparator rows come out the same in `signoff/ransca.toml` and in
 `signoff/comparator.toml`. `track_sfdr` is judged on the analog core with its DAC at rest in
 `signoff/ransca.toml` and on the two switches alone in `signoff/bootstrap_switch.toml`. The conversion rows judge each code against the ideal transfer with no
-allowance for offset. `make mc CORNER=ss_1v08_m20` finds five of eight mismatch samples
-over the code row and four over the tone row, most likely from the untrimmed comparator
-offset, and `signoff/pending` lists them.
+allowance for offset. `make mc CORNER=ss_1v08_m20` finds six of eight mismatch samples
+over the code row and five over the tone row on commit f2daca8, most likely from the untrimmed
+comparator offset, and `signoff/pending` lists them.
 
 The figures come from the CI run of commit f2daca8 on a clean clone with an empty HOME.
 All three configurations gave SIGNOFF PASS, and all four planted faults were caught. It
