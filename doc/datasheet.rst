@@ -79,7 +79,11 @@ the two moves of a weight (an NMOS fall on one side, a PMOS rise on the other) k
 their timing at every supply. The pre-drivers of the vref halves of weights 256 and 128
 have a weak PMOS, which holds the NMOS fall back by about 30 ps so that it meets the PMOS
 rise. The top-plate common mode then moves by at most 7.6 mV in the ``drivers`` bench at
-tt and ss_1v08_m20, 10.8 mV at ff_1v32_85 and 10.3 mV at the crossings.
+tt and ss_1v08_m20, 10.8 mV at ff_1v32_85 and 10.3 mV at the crossings. Those figures
+predate the reworked comparator, whose larger kick raises them. The ``drivers`` bench on
+commit f2daca8 (``signoff sim bench/crossings.toml drivers --schematic``, every block a
+schematic) gave ``cm_high_mv`` of 12.64, 8.94 and 17.79 mV at tt, ss_1v08_m20 and
+ff_1v32_85.
 
 Each switch couples its input to its top plate by 4.28 fF of drawn wiring, so an input
 that moves while the switches are open would move the held difference. Each switch also

@@ -36,7 +36,7 @@ xcap_b vss drain_b vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u p
 * a factor of 2 over the corners.
 xstage_a regen_a drain_a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ wide, so the drains carry most of the decision and the latch pair's mismatch counts less
 xstage_b regen_b drain_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ matched to xstage_a
-xcross_na regen_a regen_b foot vss sg13_lv_nmos w=1.5u l=0.75u ng=2 as=0.51p ad=0.51p ps=4.36u pd=4.36u $ long, it carries the largest share of the offset at the fast corner
+xcross_na regen_a regen_b foot vss sg13_lv_nmos w=1.5u l=0.75u ng=2 as=0.51p ad=0.51p ps=4.36u pd=4.36u $ long for its area, because its mismatch carries the largest share of the offset at the fast corner
 xcross_nb regen_b regen_a foot vss sg13_lv_nmos w=1.5u l=0.75u ng=2 as=0.51p ad=0.51p ps=4.36u pd=4.36u $ matched to xcross_na
 xcross_pa regen_a regen_b vdd vdd sg13_lv_pmos w=1u l=0.2u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ restores the losing node to vdd
 xcross_pb regen_b regen_a vdd vdd sg13_lv_pmos w=1u l=0.2u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ matched to xcross_pa

@@ -47,6 +47,24 @@ set sigmas [comparator_record::table_values $table comparator_offset]
 check "quoted place" [expr {[dict get $sigmas "ss_1v08_m20, sigma of 30 samples"] == 1.9337}] $sigmas
 check_error "table missing" "no readable" {comparator_record::table_values [file join $scratch none.csv] comparator_offset}
 
+puts "comparator_record: corner argument"
+# Run the script with arguments that it must refuse before it starts any simulation.
+proc refused {arguments} {
+    global root
+    set status [catch {exec tclsh [file join $root scripts comparator_record.tcl] {*}$arguments} message options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+    }
+    return [list $code $message]
+}
+lassign [refused {ff_9v99_85}] code message
+check "unknown corner exits 2" [expr {$code == 2}] $message
+check "unknown corner named" [string match "*no corner 'ff_9v99_85'*" $message] $message
+lassign [refused {tt ff_1v32_85}] code message
+check "two corners exit 2" [expr {$code == 2}] $message
+check "two corners give the usage" [string match "*usage:*" $message] $message
+
 file delete -force $scratch
 puts "comparator_record: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -105,7 +105,10 @@ with its best figure, and `make test` prints them.
 The layouts are drawn by `layout/comparator.tcl` and `layout/bootstrap_switch.tcl`
 (Magic Tcl, the kit's device generators) and pictured in `doc/`. The project's own rule
 script (`scripts/layout_rules.py`) finds no LU.b or wide-metal spacing violation in
-either cell.
+either cell. The comparator's row is from commit f2daca8: DRC and LVS from its CI run, size
+and area from the drawn GDS, and the wiring as the sum of every capacitor that `make extract`
+writes to `build/extracted/comparator.spice`, added up by a one-off command, not a committed
+script.
 
 ## Use
 
