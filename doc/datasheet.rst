@@ -739,7 +739,8 @@ and the values of rejected Newton iterations, so it is not a stress figure. The
 ``bootstrap`` bench instead prints every device and terminal pair of the switch that
 passes the kit's 1.6 V lv limit after the first 5 ns, with its peak
 (``signoff sim signoff/ransca.toml bootstrap --corner C``, schematic, at tt,
-ss_1v08_m20 and ff_1v32_85). It prints none.
+ss_1v08_m20 and ff_1v32_85). The bench opens the switch with its input at 1.0 V. It
+prints none for that opening.
 
 .. list-table::
    :header-rows: 1
@@ -770,13 +771,15 @@ ss_1v08_m20 and ff_1v32_85). It prints none.
      - 1.57 V at ss_1v08_m20
      - cascode widened from 8 to 16 um
 
-The highest remaining peak of the switch is the VDS of ``xlate1_p``, 1.567 V at
-ff_1v32_85 during the supply ramp. At the crossing ss_1v08_85 the switch-alone track
-bench of ``make crossings`` counts 16 kit messages of 1.61 V VDS and VDB on the fingers
-of ``xgate_cascode``. The ``bootstrap`` bench at 1.08 V, 85 C, slow, with the switch
-extracted, prints no pair over 1.6 V after the first 5 ns (``signoff sim
+When the switch opens with its input near 0 V, ``sample_late`` overshoots the supply
+while the boost capacitor's bottom plate is pulled below ground, and the gate-source
+voltage of ``xpgate_late`` passes the kit's 1.6 V briefly at each such opening at
+ff_1v32_85 and at the fast, cold, high-supply crossing. At the crossing ss_1v08_85 the
+switch-alone track bench of ``make crossings`` counts 16 kit messages of 1.61 V VDS and
+VDB on the fingers of ``xgate_cascode``. The ``bootstrap`` bench at 1.08 V, 85 C, slow,
+with the switch extracted, prints no pair over 1.6 V after the first 5 ns (``signoff sim
 signoff/ransca.toml bootstrap --corner ss_1v08_m20 --at temp=85``), so the messages come
-from the supply ramp or from rejected iterations. The junctions of the isolated wells (p-well to deep
-n-well and deep n-well to substrate) are in neither the schematic nor the extracted
-netlist, because Magic does not extract the kit's isolation box. They load ``vin``, not
-the held top plate.
+from the supply ramp or from rejected iterations. The junctions of the isolated wells
+(p-well to deep n-well and deep n-well to substrate) are in neither the schematic nor
+the extracted netlist, because Magic does not extract the kit's isolation box. They load
+``vin``, not the held top plate.

@@ -276,6 +276,13 @@ fix, and no limit of the specification was eased.
        each end dummy has its drain on vdd and its source on ``tail``.
      - The coupling table in the datasheet, from ``signoff extract``, and LVS in
        ``signoff/comparator.toml``.
+   * - D14
+     - The datasheet's stress statement held only for the ``bootstrap`` bench's opening at
+       1.0 V input. Near 0 V, VGS of ``xpgate_late`` passes 1.6 V at fast high-supply
+       corners.
+     - minor
+     - The datasheet states it.
+     - None.
 
 The second review also noted that the kit's Liberty puts the clock-to-output path of the
 logic at 0.91 to 1.06 ns, which straddles the 1.0 ns that the co-simulated logic
