@@ -148,6 +148,8 @@ SIGNOFF PASS on each, with all four planted faults caught.
    * - ``conversion_typical``, code error on 16 DC steps
      - 1 LSB at tt
      - 0.019 LSB
+     -
+     -
      - extracted core
    * - ``conversion``, code error on 16 DC steps
      - 1 LSB
@@ -737,10 +739,12 @@ The transistor testbenches turn on the kit's SWSOA checks and print ``soa_warnin
 the number of the kit's messages in the run. That count includes power-up from ``uic``
 and the values of rejected Newton iterations, so it is not a stress figure. The
 ``bootstrap`` bench instead prints every device and terminal pair of the switch that
-passes the kit's 1.6 V lv limit after the first 5 ns, with its peak
-(``signoff sim signoff/ransca.toml bootstrap --corner C``, schematic, at tt,
-ss_1v08_m20 and ff_1v32_85). The bench opens the switch with its input at 1.0 V. It
-prints none for that opening.
+passes the kit's 1.6 V lv limit after the first 5 ns, with its peak (``signoff sim
+signoff/ransca.toml bootstrap --corner C``, which simulates the switch extracted from
+its layout). The bench opens the switch with its input at 1.0 V. It prints none for that
+opening at ff_1v32_85, extracted, in a run on commit e9a94b5. The peaks in the table, at
+all three corners, come from the runs behind commit 2237043, before the replica of the
+switch's input wiring was drawn, and have not been run since.
 
 .. list-table::
    :header-rows: 1
@@ -775,11 +779,11 @@ When the switch opens with its input near 0 V, ``sample_late`` overshoots the su
 while the boost capacitor's bottom plate is pulled below ground, and the gate-source
 voltage of ``xpgate_late`` passes the kit's 1.6 V briefly at each such opening at
 ff_1v32_85 and at the fast, cold, high-supply crossing. At the crossing ss_1v08_85 the
-switch-alone track bench of ``make crossings`` counts 16 kit messages of 1.61 V VDS and
-VDB on the fingers of ``xgate_cascode``. The ``bootstrap`` bench at 1.08 V, 85 C, slow,
-with the switch extracted, prints no pair over 1.6 V after the first 5 ns (``signoff sim
-signoff/ransca.toml bootstrap --corner ss_1v08_m20 --at temp=85``), so the messages come
-from the supply ramp or from rejected iterations. The junctions of the isolated wells
-(p-well to deep n-well and deep n-well to substrate) are in neither the schematic nor
-the extracted netlist, because Magic does not extract the kit's isolation box. They load
-``vin``, not the held top plate.
+switch-alone track bench of ``make crossings`` (extracted, ``runs/crossings.txt``)
+counts 16 kit messages of 1.61 V VDS and VDB on the fingers of ``xgate_cascode``. The
+``bootstrap`` bench at 1.08 V, 85 C, slow, with the switch extracted, prints no pair
+over 1.6 V after the first 5 ns (``signoff sim signoff/ransca.toml bootstrap --corner
+ss_1v08_m20 --at temp=85``), so the messages come from the supply ramp or from rejected
+iterations. The junctions of the isolated wells (p-well to deep n-well and deep n-well
+to substrate) are in neither the schematic nor the extracted netlist, because Magic does
+not extract the kit's isolation box. They load ``vin``, not the held top plate.
